@@ -39,7 +39,11 @@ def main(argv=None):
         from . import layout
 
         out = Path(arguments.out or f"build/gds/{arguments.cell}.gds")
-        layout.write(record, out)
+        try:
+            layout.write(record, out)
+        except layout.LayoutError as error:
+            print(f"ddasizer: {record_path}: {error}", file=sys.stderr)
+            return 2
     print(f"ddasizer: wrote {out}")
     return 0
 

@@ -1,0 +1,50 @@
+import os
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kit
+from .primitives import LAYERS, LayoutError
+
+__all__ = ["LayoutError", "render", "write"]
+
+
+def render(record):
+    from . import dda
+
+    if record["cell"] != "dda":
+        raise LayoutError(f"no layout generator for cell {record['cell']}")
+    drawing = dda.build(record)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(record["cell"])
+    for name in sorted(drawing.canvas.boxes):
+        layer = layout.layer(*LAYERS[name])
+        region = db.Region()
+        for box in drawing.canvas.boxes[name]:
+            region.insert(db.Box(*box))
+        top.shapes(layer).insert(region.merged())
+    for name, x, y, text in sorted(drawing.canvas.labels):
+        top.shapes(layout.layer(*LAYERS[name])).insert(db.Text(text, db.Trans(x, y)))
+    for name, params, x, y in drawing.instances:
+        top.insert(db.CellInstArray(kit.pcell(layout, name, params).cell_index(), db.Trans(x, y)))
+    top.flatten(True)
+    return layout, drawing
+
+
+def write(record, path):
+    layout, _ = render(record)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".gds")
+    os.close(handle)
+    try:
+        layout.write(temporary, options)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise

@@ -1,0 +1,197 @@
+from dataclasses import dataclass, field
+
+from ..topology import CELLS
+from . import kit, rules
+from .placer import chain, dummy_row, quad_pattern, unit_row
+from .primitives import Canvas, LayoutError, Row, mos_row, place_via, ring, wire
+from .router import route
+
+TRACK_WIDTHS = {"vdd": 600, "vss": 600, "out": 400}
+SPINE_WIDTHS = {"vdd": 1000, "vss": 1000, "out": 400}
+# db and the inputs are kept off da, whose neighbours are vdd and z
+SPINE_ORDER = ("vss", "ibias", "vcas", "pb", "nc", "tn", "tp", "vnn", "vnp", "vpn", "vpp", "db", "vdd", "da", "z", "out")
+ROW_GAP = 600
+BLOCK_GAP = 800
+WELL_GAP = 2000
+RING_MARGIN = 500
+SPINE_OFFSET = 1500
+# over the NWell enclosure of P+ (310 nm) and of N+ (240 nm)
+WELL_MARGIN = 400
+
+
+@dataclass
+class Block:
+    canvas: Canvas = field(default_factory=Canvas)
+    tracks: list = field(default_factory=list)
+    fingers: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+    extents: list = field(default_factory=list)
+
+    def bbox(self):
+        boxes = list(self.extents)
+        own = self.canvas.bbox()
+        if own:
+            boxes.append(own)
+        for _, y, width, x in self.tracks:
+            boxes.append((x, y - width // 2, x, y + width // 2))
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    def add(self, other, dx, dy):
+        self.canvas.merge(other.canvas, dx, dy)
+        self.tracks += [(net, y + dy, width, x + dx) for net, y, width, x in other.tracks]
+        self.fingers += [(name, x + dx, y + dy, row) for name, x, y, row in other.fingers]
+        self.instances += [(name, params, x + dx, y + dy) for name, params, x, y in other.instances]
+        self.extents += [(x1 + dx, y1 + dy, x2 + dx, y2 + dy) for x1, y1, x2, y2 in other.extents]
+
+
+def row_block(row, label=None):
+    drawn = mos_row(row, TRACK_WIDTHS)
+    block = Block(drawn.canvas)
+    block.tracks = [(net, track["y"], track["width"], track["x"]) for net, track in drawn.tracks.items()]
+    block.fingers = [(name, x, y, label) for name, x, y in drawn.fingers]
+    return block
+
+
+def stack(blocks, gap):
+    whole = Block()
+    cursor = 0
+    for block in blocks:
+        x1, y1, _, _ = block.bbox()
+        whole.add(block, -x1, cursor - y1)
+        cursor = whole.bbox()[3] + gap
+    return whole
+
+
+def ringed(block, kind, net):
+    x1, y1, x2, y2 = block.canvas.bbox()
+    sides = ring(block.canvas, (x1 - RING_MARGIN, y1 - RING_MARGIN, x2 + RING_MARGIN, y2 + RING_MARGIN), kind)
+
+    # tie the ring to its net where the net's lowest track crosses the right side
+    y = min(track[1] for track in block.tracks if track[0] == net)
+    place_via(block.canvas, "via1", sides["right"], y)
+    place_via(block.canvas, "via2", sides["right"], y)
+    wire(block.canvas, "metal2", sides["right"], y, y)
+    block.extents.append(sides["outer"])
+    return block
+
+
+def passives(record):
+    cc, rz = record["devices"]["cc"], record["devices"]["rz"]
+    block = Block()
+    canvas = block.canvas
+    cc_params = {"w": f"{cc['w_um']:g}u", "l": f"{cc['l_um']:g}u"}
+    rz_params = {"w": f"{rz['w_um']:g}u", "l": f"{rz['l_um']:g}u", "b": 0}
+    cc_box = kit.extent("cmim", cc_params)
+    block.instances.append(("cmim", cc_params, 0, 0))
+    block.extents.append(cc_box)
+    width, height = cc_box[2] - 600, cc_box[3] - 600
+
+    # bottom plate (out) through a Metal5 tab and a via stack down to Metal3
+    tab_x = cc_box[2] + 2200
+    canvas.box("metal5", cc_box[2] - 600, 0, tab_x + 600, 1200)
+    stack_down(canvas, tab_x, 600)
+    block.tracks.append(("out", 600, TRACK_WIDTHS["out"], tab_x))
+
+    # top plate (z) through a TopMetal1 strap, a TopVia1 and a Metal5 island
+    strap_end = cc_box[2] + 5400
+    via_x, via_y = strap_end - 1000, height - 1500
+    canvas.box("topmetal1", width - 3000, height - 2450, strap_end, height - 550)
+    half = rules.TOPVIA // 2
+    canvas.box("topvia1", via_x - half, via_y - half, via_x + half, via_y + half)
+    island = half + rules.TOPVIA_M5_ENCLOSURE
+    canvas.box("metal5", via_x - island, via_y - island, via_x + island, via_y + island)
+    stack_down(canvas, via_x, via_y)
+    block.tracks.append(("z", via_y, rules.WIRE, via_x))
+
+    # zero resistor beside the capacitor; its Metal1 pads sit 330 nm inside the ends of the PCell
+    rz_box = kit.extent("rppd", rz_params)
+    rz_x = strap_end + 1500 - rz_box[0]
+    rz_y = 3000
+    block.instances.append(("rppd", rz_params, rz_x, rz_y))
+    block.extents.append((rz_box[0] + rz_x, rz_box[1] + rz_y, rz_box[2] + rz_x, rz_box[3] + rz_y))
+    pad_x = rz_x + (rz_box[0] + rz_box[2]) // 2
+    for net, pad_y in (("da", rz_y + rz_box[1] + 330), ("z", rz_y + rz_box[3] - 330)):
+        place_via(canvas, "via1", pad_x, pad_y)
+        place_via(canvas, "via2", pad_x, pad_y)
+        wire(canvas, "metal2", pad_x, pad_y, pad_y)
+        block.tracks.append((net, pad_y, rules.WIRE, pad_x))
+    return block
+
+
+def stack_down(canvas, x, y):
+    # Metal5 to Metal3; the track that starts here covers Via3
+    half = 200
+    place_via(canvas, "via4", x, y)
+    place_via(canvas, "via3", x, y)
+    canvas.box("metal4", x - half, y - half, x + half, y + half)
+
+
+def build(record):
+    cell = CELLS["dda"]
+    devices = record["devices"]
+    ng = {name: devices[name]["ng"] for name in devices if "ng" in devices[name]}
+    if any(ng[name] % 4 for name in ("m1", "m2", "m3", "m4")):
+        raise LayoutError("the input quad needs a multiple of 4 fingers in each of m1 to m4")
+
+    # input quad: four rows of two-finger units with dummy rows, in a P+ ring
+    pattern = quad_pattern(ng["m1"] // 4)
+    quad_rows = [unit_row(record, cell, units, "n", order=quad_tracks(cell, units)) for units in pattern]
+    rows = [row_block(dummy_row(quad_rows[0], "vss"))]
+    rows += [row_block(row, index) for index, row in enumerate(quad_rows)]
+    rows.append(row_block(dummy_row(quad_rows[0], "vss")))
+    quad = ringed(stack(rows, ROW_GAP), "p", "vss")
+
+    # tails as one interdigitated row
+    tails = row_block(unit_row(record, cell, units_of(("m5", "m6"), ng), "n", tap="vss"))
+
+    # cascoded sink in two rows, cascode, bias diode and bias branches
+    half_sink = ng["m10"] // 2
+    sink = [row_block(Row([chain(record, cell, [("m10", half_sink, False)])], "n", "vss")) for _ in range(2)]
+    bias = row_block(
+        Row(
+            [
+                chain(record, cell, [("m12", ng["m12"], False)]),
+                chain(record, cell, [("m13", ng["m13"], True), ("m11", ng["m11"], False)]),
+                chain(record, cell, [("m16", ng["m16"], False)]),
+            ],
+            "n",
+            "vss",
+        )
+    )
+
+    # second-stage PMOS with the cascode bias pair, then the mirror in an N-well ring
+    output = row_block(
+        Row([chain(record, cell, [("m9", ng["m9"], False)]), chain(record, cell, [("m14", ng["m14"], True), ("m15", ng["m15"], False)])], "p", "vdd")
+    )
+    mirror = ringed(row_block(unit_row(record, cell, units_of(("m7", "m8"), ng), "p")), "n", "vdd")
+
+    # bias and sink at the bottom, the quad between its tails and its mirror, the compensation on top
+    nmos = stack([bias, *sink, tails, quad], BLOCK_GAP)
+    pmos = stack([mirror, output], BLOCK_GAP)
+    x1, y1, x2, y2 = pmos.canvas.bbox(["activ"])
+    pmos.canvas.box("nwell", x1 - WELL_MARGIN, y1 - WELL_MARGIN, x2 + WELL_MARGIN, y2 + WELL_MARGIN)
+    whole = stack([nmos, pmos, passives(record)], WELL_GAP)
+
+    x_right = max(box[2] for box in [whole.canvas.bbox()] + whole.extents)
+    route(whole.canvas, whole.tracks, x_right + SPINE_OFFSET, SPINE_ORDER, SPINE_WIDTHS, cell.ports)
+    return whole
+
+
+def quad_tracks(cell, units):
+    # the source track sits between the two drain tracks, the gate tracks below them
+    first, second = units[0], next(name for name in units if name != units[0])
+    drain, gate, source = cell.devices[first].pins[:3]
+    other_drain, other_gate = cell.devices[second].pins[:2]
+    gates = tuple(sorted((gate, other_gate)))
+    drains = tuple(sorted((drain, other_drain), reverse=False))
+    return gates + (drains[1], source, drains[0])
+
+
+def units_of(pair, ng):
+    first, second = pair
+    if ng[first] != ng[second] or ng[first] % 4:
+        raise LayoutError(f"{first} and {second} need equal finger counts in multiples of 4")
+    units = []
+    for index in range(ng[first] // 4):
+        units += [first, second, second, first] if index % 2 == 0 else [second, first, first, second]
+    return units

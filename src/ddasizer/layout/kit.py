@@ -1,0 +1,43 @@
+import os
+import sys
+
+import klayout.db as db
+
+from .primitives import LayoutError
+
+_library = None
+
+
+def library():
+    global _library
+    if _library is None:
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise LayoutError("PDK_ROOT is not set, so the kit's PCells for cmim and rppd can't be loaded")
+        python = os.path.join(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
+        if not os.path.isdir(python):
+            raise LayoutError(f"{python}: no such folder, so the kit's PCells can't be loaded")
+        for path in (os.path.join(python, "pycell4klayout-api", "source", "python"), python):
+            if path not in sys.path:
+                sys.path.insert(0, path)
+        import sg13g2_pycell_lib  # noqa: F401, the import registers SG13_dev
+
+        _library = db.Library.library_by_name("SG13_dev")
+        if _library is None:
+            raise LayoutError("the kit's PCell library SG13_dev did not load")
+    return _library
+
+
+def pcell(layout, name, params):
+    library()
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise LayoutError(f"the kit has no PCell {name}")
+    return cell
+
+
+def extent(name, params):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    box = pcell(layout, name, params).bbox()
+    return box.left, box.bottom, box.right, box.top

@@ -1,0 +1,64 @@
+from . import rules
+from .primitives import LayoutError, place_via, snap
+
+SPINE_SPACE = 300
+END = rules.VIA // 2 + rules.VIA_ENDCAP
+
+
+def via_array(canvas, layer, x1, y1, x2, y2):
+    pitch = rules.VIA + rules.VIA_SPACE
+    columns = max(1, (x2 - x1 - rules.VIA) // pitch + 1)
+    lines = max(1, (y2 - y1 - rules.VIA) // pitch + 1)
+    x0 = snap((x1 + x2) / 2 - (columns - 1) * pitch / 2)
+    y0 = snap((y1 + y2) / 2 - (lines - 1) * pitch / 2)
+    for column in range(columns):
+        for line in range(lines):
+            place_via(canvas, layer, x0 + column * pitch, y0 + line * pitch)
+
+
+def route(canvas, tracks, x0, order, widths, ports):
+    """Join the tracks of each net with a vertical Metal2 spine right of x0.
+
+    tracks are (net, y, width, x) with x the leftmost via on the track; every
+    track runs on Metal3 from there to its net's spine. Spines take the order
+    given, so that matched nets sit side by side, and each port gets a pin on
+    its spine.
+    """
+    nets = {track[0] for track in tracks}
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise LayoutError(f"ports without a track: {' '.join(missing)}")
+    ordered = [net for net in order if net in nets] + sorted(nets - set(order))
+
+    spines = {}
+    x = x0
+    for net in ordered:
+        width = widths.get(net, rules.WIRE)
+        spines[net] = (x + width // 2, width)
+        x += width + SPINE_SPACE
+
+    reach = {}
+    for net, y, width, start in tracks:
+        centre, spine_width = spines[net]
+        if start + END > centre:
+            raise LayoutError(f"a {net} track at y {y} starts right of its spine")
+        half = width // 2
+        canvas.box("metal3", start - END, y - half, centre + max(spine_width // 2, END), y + half)
+        inset = 5
+        via_array(canvas, "via2", centre - spine_width // 2 + inset, y - half + inset, centre + spine_width // 2 - inset, y + half - inset)
+        low, high = reach.get(net, (y, y))
+        reach[net] = (min(low, y - max(half, END)), max(high, y + max(half, END)))
+
+    pins = {}
+    for net in ordered:
+        centre, width = spines[net]
+        low, high = reach[net]
+        if net in ports and high - low < 1200:
+            high = low + 1200
+        canvas.box("metal2", centre - width // 2, low, centre + width // 2, high)
+        if net in ports:
+            pin = (centre - width // 2 + 10, high - 1000, centre + width // 2 - 10, high - 200)
+            canvas.box("metal2.pin", *pin)
+            canvas.label("metal2.label", centre, high - 600, net)
+            pins[net] = pin
+    return spines, pins

@@ -1,0 +1,131 @@
+import json
+
+import klayout.db as db
+import pytest
+
+from ddasizer.cli import main
+from ddasizer.layout import LayoutError, render, write
+from ddasizer.layout.placer import centroid, quad_pattern
+from ddasizer.layout.primitives import LAYERS, Canvas, ring
+
+DESIGN = "designs/dda.json"
+
+
+@pytest.fixture(scope="module")
+def record():
+    with open(DESIGN) as stream:
+        return json.load(stream)
+
+
+@pytest.fixture(scope="module")
+def gds(record, tmp_path_factory):
+    path = tmp_path_factory.mktemp("layout") / "dda.gds"
+    write(record, path)
+    layout = db.Layout()
+    layout.read(str(path))
+    return path, layout
+
+
+def region(layout, name):
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS[name])))
+
+
+def closed_around(ring_region, points):
+    """True when one polygon of ring_region has a hole holding every point."""
+    for polygon in ring_region.merged().each():
+        for hole in range(polygon.holes()):
+            inner = db.Polygon(list(polygon.each_point_hole(hole)))
+            if all(inner.inside(db.Point(x, y)) for x, y in points):
+                return True
+    return False
+
+
+@pytest.mark.parametrize("units", [1, 2, 3, 4])
+def test_quad_shares_one_centroid(units):
+    pattern = quad_pattern(units)
+    centre = centroid(pattern, "m1")
+    for device in ("m2", "m3", "m4"):
+        assert centroid(pattern, device) == centre
+
+
+def test_broken_quad_detected():
+    pattern = quad_pattern(2)
+    pattern[0] = ["m1", "m1", "m2", "m2"]
+    pattern[3] = ["m1", "m1", "m2", "m2"]
+    assert centroid(pattern, "m1") != centroid(pattern, "m2")
+    assert centroid(pattern, "m3") == centroid(pattern, "m4")
+
+
+def test_centroid_of_absent_device_fails():
+    with pytest.raises(LayoutError, match="m9 is not in the pattern"):
+        centroid(quad_pattern(2), "m9")
+
+
+def test_drawn_fingers_follow_the_pattern(record):
+    _, drawing = render(record)
+    rows = {}
+    for name, x, y, row in drawing.fingers:
+        if row is not None and name != "dummy":
+            rows.setdefault(row, []).append((x, name))
+    drawn = [[name for _, name in sorted(rows[row])][::2] for row in sorted(rows)]
+    assert drawn == quad_pattern(record["devices"]["m1"]["ng"] // 4)
+
+
+def test_guard_ring_closed_around_quad(record, gds):
+    _, layout = gds
+    _, drawing = render(record)
+    ptap = region(layout, "activ") & region(layout, "psd")
+    inputs = [(x, y) for name, x, y, _ in drawing.fingers if name in ("m1", "m2", "m3", "m4")]
+    assert len(inputs) == 32
+    assert closed_around(ptap, inputs)
+
+
+def test_well_ring_closed_around_mirror(record, gds):
+    _, layout = gds
+    _, drawing = render(record)
+    ntap = (region(layout, "activ") & region(layout, "nwell")) - region(layout, "psd")
+    mirror = [(x, y) for name, x, y, _ in drawing.fingers if name in ("m7", "m8")]
+    assert len(mirror) == 8
+    assert closed_around(ntap, mirror)
+
+
+def test_open_ring_detected():
+    canvas = Canvas()
+    ring(canvas, (0, 0, 10000, 10000), "p")
+    whole = db.Region([db.Box(*box) for box in canvas.boxes["activ"]])
+    assert closed_around(whole, [(5000, 5000)])
+    broken = db.Region([db.Box(*box) for box in canvas.boxes["activ"][:3]])
+    assert not closed_around(broken, [(5000, 5000)])
+    assert not closed_around(whole, [(5000, 5000), (20000, 5000)])
+
+
+def test_same_record_same_bytes(record, gds, tmp_path):
+    first, _ = gds
+    again = tmp_path / "again.gds"
+    write(record, again)
+    assert again.read_bytes() == first.read_bytes()
+
+
+def test_ports_labelled_inside_metal(gds):
+    _, layout = gds
+    top = layout.top_cell()
+    texts = {shape.text_string: shape for shape in top.shapes(layout.layer(*LAYERS["metal2.label"])).each() if shape.is_text()}
+    assert sorted(texts) == sorted("vpp vpn vnp vnn out ibias vdd vss".split())
+    metal = region(layout, "metal2")
+    pins = region(layout, "metal2.pin")
+    assert (pins - metal).is_empty()
+    for shape in texts.values():
+        point = shape.text.trans.disp
+        assert not (pins & db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).is_empty()
+
+
+def test_quad_needs_fingers_in_fours(record, tmp_path, capsys):
+    changed = json.loads(json.dumps(record))
+    for name in ("m1", "m2", "m3", "m4"):
+        changed["devices"][name]["ng"] = 6
+    path = tmp_path / "dda.json"
+    path.write_text(json.dumps(changed))
+    out = tmp_path / "dda.gds"
+    assert main(["layout", "dda", "--record", str(path), "--out", str(out)]) == 2
+    assert "multiple of 4" in capsys.readouterr().err
+    assert not out.exists()

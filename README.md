@@ -18,6 +18,44 @@ make test   # unit tests, every netlist and layout from source, signoff run on e
 
 Both commands set up a fresh clone by themselves. They need Python 3.11 with `venv`, and the packages of `pyproject.toml` (numpy, scipy, klayout and pytest) come from PyPI. `.ci/run` installs what CI needs and calls `make test`.
 
+## Layout
+
+The layout generator draws its own MOS finger rows, taps, guard rings and vias with klayout.db, from a rule table that cites the SG13G2 Layout Rules by section. Only the MIM capacitor (cmim) and the zero resistor (rppd) are the kit's PCells. The same record always gives the same GDS, byte for byte, because the GDS is written without time stamps.
+
+Each row is one or more active areas of fingers. The diffusion strips are contacted on Metal1, and every gate net of a row has a Metal1 bar above or below the row, on the first level that is free. Every net of a row has one horizontal Metal3 track across it, and each strip and bar drops a Metal2 stub to the track of its net. The router then joins the tracks of each net with a vertical Metal2 spine to the right of the rows, so Metal2 runs vertically and Metal3 horizontally everywhere outside the devices.
+
+| block, from the bottom | devices | drawn as |
+|---|---|---|
+| bias row | m12, m13 with m11, m16 | three active areas over a substrate tap |
+| sink | m10 | two rows of half the fingers each, over substrate taps |
+| tails | m5, m6 | one row of two-finger units in the order m5 m6 m6 m5, a dummy finger at each end |
+| input quad | m1 to m4 | four rows of two-finger units between two dummy rows, in a P+ ring tied to vss |
+| mirror | m7, m8 | one row in the order m7 m8 m8 m7 with end dummies, in an N+ ring tied to vdd |
+| output row | m9, m14 with m15 | two active areas over a well tap |
+| compensation | cc, rz | cmim with a TopMetal1 strap from the top plate, rppd beside it |
+
+Rows 1 and 4 of the quad hold m1 and m2, and rows 2 and 3 hold m3 and m4. Row 4 is row 1 reversed and row 3 is row 2 reversed, so the four devices share one centroid. In each quad row the source track lies between the two drain tracks. The spines of da and db are kept apart, with vdd between them. A first draft ran them side by side over the whole height, and there da and db coupled by 46 fF and the phase margin at ff_cold was 54.8 deg after extraction. With the spines apart and the quad next to its mirror it is 58.6 deg. A dummy finger has its gate, source and drain on the source net of its row, so LVS drops it.
+
+| port | spine | direction |
+|---|---|---|
+| vpp, vpn | Metal2, 0.2 um | input, first pair |
+| vnp, vnn | Metal2, 0.2 um | input, second pair |
+| out | Metal2, 0.4 um | output |
+| ibias | Metal2, 0.2 um | bias current into the diode m11 |
+| vdd, vss | Metal2, 1 um | supplies |
+
+Every port has a pin shape (10/2) inside its spine and a text (10/25) on it. The kit's PCell library prints a warning that the Python package psutil is missing each time a PCell is drawn. The warning has no effect on the layout.
+
+The run `signoff run signoff/dda.toml` on this layout gave the figures below after extraction, with drc, lvs and pex passing.
+
+| figure | worst value | at | limit |
+|---|---|---|---|
+| gain_db | 55.2 dB | ss_hot | at least 50 |
+| gbw_mhz | 51.3 MHz | ss_hot | at least 50 |
+| pm_deg | 58.6 deg | ff_cold | at least 55 |
+| idd_ua | 243 uA | ff_hot | at most 300 |
+| area_um2 | 6920 um2 | | at most 5000 (stretch, open) |
+
 ## Sign-off
 
 The project is signed off by `signoff`, a command that the project needs on the machine but does not contain. It runs DRC and LVS on the kit's decks, extracts the layout and simulates the benches of `benches/` on the extracted netlist at every corner of the specification. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its best figure.
