@@ -1,6 +1,81 @@
 Design review
 =============
 
+Review of the plan
+------------------
+
+The plan was reviewed once before any design work. Its twelve findings are listed below with the fix that the plan took and what in this project covers each one. A finding whose part is not built yet is open, with the part of the project that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 28 28 18
+
+   * - finding
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - R1
+     - critical
+     - The stability rule took the output pole alone. The first-stage node carries the gate of M9, so the real second pole is near 110 MHz at tt, and a design sized to the old rule had 40 to 54 deg of phase margin.
+     - A full two-stage model with C1, C2, Cc, the Rz zero and pole and the mirror doublet. M9 is short, and the phase margin is measured at ff_cold.
+     - ac bench at all 7 corners after extraction, and at sf and fs at 1.08 V. The model and its prediction check are open (gm/ID tables and model issue).
+   * - R2
+     - critical
+     - CMRR has a systematic part. A common step moves both first-stage nodes by about 1/(gm7 R_tail), which left the c mode near 50 dB at ss_hot before any mismatch.
+     - The tails are 8 um long, and M9 runs at a higher current density than the mirror, so that the first-stage output sits slightly below the diode node and the two parts of the common-mode gain cancel in the main. The input devices keep 105 mV over vdsat at ss_hot. The reports CMRR without and with mismatch and DDA attempts give the runs.
+     - cmrr bench, 30 mismatch samples at all 7 corners and at sf and fs at 1.08 V, after extraction. The least value is 55.8 dB (c mode at fs, 125 C, 1.08 V).
+   * - R3
+     - major
+     - A1 <= gm1/(2 gds1) is about 20 dB at ss_hot, so 27 dB per stage is out of reach, and a long M9 puts the second pole below GBW.
+     - Cascoded M10 with its bias made on chip, a short M9, a first stage of about 20 dB, gain checked at every hot corner.
+     - ac bench at ss_hot and ff_hot after extraction, and gain_db_skew_low at fs and sf, 1.08 V, 125 C. The crossing ff, 125 C, 1.08 V and the sizer test are open.
+   * - R4
+     - critical for the BOR
+     - An inverter whose input sits at vss drives its output high, so bor_n rises with VDD before the reference starts and releases reset in a dip.
+     - The asserted state needs no bias, and the hysteresis switch defaults to brown-out.
+     - Open, with the BOR (unbuilt:cell:bor).
+   * - R5
+     - major
+     - E(s) differs from 1 by under 0.03 dB below w0, so a check there passes a halved GB or a flipped sign.
+     - Compare at 10 w0 and 30 w0, with the capacitance of node x included.
+     - Open, with the model and the integrator.
+   * - R6
+     - major
+     - The grounded resistor needs VDS = 0 and long channels, which the tables did not cover, and the saturation rule of the sizer has no exit for a triode device.
+     - Tables to L = 10 um, VDS from 0 and VSB to 0.8 V, interpolation in 1/L, a named error outside the grid, triode devices exempt from the saturation rule.
+     - Open, with the gm/ID tables and the resistor.
+   * - R7
+     - major
+     - One ngspice process for each table point would take about 14 h on 2 cores.
+     - One process for each device, corner, L and VSB.
+     - Open, with the gm/ID tables.
+   * - R8
+     - major
+     - The integrator has no DC path around DDA1, so its output rails on offset in about half the samples.
+     - A DC servo in the bench only, with its levels printed.
+     - Open, with the integrator.
+   * - R9
+     - major (stretch row)
+     - Each pair carries the whole signal in a DDA application, and the pair's linear range limits the inverter error near 0.12 V against 200 mV.
+     - The pair is sized from the GBW and the dynamic range together, and the dynamic range stays open where both can't be met.
+     - Open, with the inverter bench (stretch:dda:dyn_range_mv).
+   * - R10
+     - minor (stretch rows)
+     - The resistor's overdrive is near 0.3 V and R spans 0.55 to 2 times its tt value, which a trim that only raises vg can't correct.
+     - Corrected numbers, and a trim that moves R both ways.
+     - Open, with the resistor and the trim (unbuilt:next:trim).
+   * - R11
+     - minor
+     - The offset estimate used a mirror ratio of 0.9 where each mirror device carries two input currents, and left out the current-factor and length terms.
+     - Larger inputs and the full Pelgrom budget in the sizer.
+     - offset bench, 100 mismatch samples at all 7 corners and at sf and fs at 1.08 V, after extraction (1.58 mV sigma at most, with 96 um2 inputs). The comparison with the sizer's estimate is open.
+   * - R12
+     - minor
+     - The tail had about 0.15 V of VDS at ss_cold, 15 mV over vdsat.
+     - Tails at gm/ID of about 17.
+     - Not met. The headroom study bench gives the tails 35 mV over vdsat at ss_cold and 38 mV at ss_hot, because they mirror the same diode as the sink. Wider tails in weaker inversion raised their output conductance in a schematic run (report DDA attempts). The sizer's headroom test is open.
+
 Second review of the plan
 -------------------------
 
@@ -38,8 +113,8 @@ The second review worked six cases from the plan and the specification without s
    * - S5
      - major
      - Skewed transistors are allowed at 1.08 V but run in CI only at 1.2 V. At fs, 1.08 V and 125 C the input devices keep 94 mV over vdsat, less than at ss_hot (124 mV) and under the 100 mV of the CMRR budget.
-     - The ac rows are held at sf and fs, 1.08 V, -40 C and 125 C by rows of the project's own configuration. The CMRR rows and the sizer's headroom check must add the same points.
-     - gain_db_skew_low, gbw_mhz_skew_low and pm_deg_skew_low in the dda configuration, headroom study bench. CMRR open with the cmrr bench.
+     - The ac, offset and CMRR rows are held at sf and fs, 1.08 V, -40 C and 125 C by rows of the project's own configuration. The sizer's headroom check must add the same points.
+     - The rows named with _skew_low in the dda configuration, and the headroom study bench. The sizer's check is open.
    * - S6
      - major for the release
      - The plan leaves the resistor trim to the next release, while the R and f0 rows can only close with it and no release may be cut with an open row.

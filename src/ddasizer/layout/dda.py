@@ -141,8 +141,10 @@ def build(record):
     rows.append(row_block(dummy_row(quad_rows[0], "vss")))
     quad = ringed(stack(rows, ROW_GAP), "p", "vss")
 
-    # tails as one interdigitated row
-    tails = row_block(unit_row(record, cell, units_of(("m5", "m6"), ng), "n", tap="vss"))
+    # tails in rows of one unit each of m5 and m6, in the unit order that gives them one centroid
+    units = units_of(("m5", "m6"), ng)
+    parts = [units[index:index + 2] for index in range(0, len(units), 2)]
+    tails = stack([row_block(unit_row(record, cell, part, "n", tap="vss")) for part in parts], ROW_GAP)
 
     # cascoded sink in two rows, cascode, bias diode and bias branches
     half_sink = ng["m10"] // 2

@@ -1,0 +1,55 @@
+dda common-mode rejection of each port, of both ports and of the two ports in opposition
+* each input sits on its own ac source; vnp reaches its source through cfb, which
+* also closes the loop at dc through lfb, so out sits at vref plus the offset
+vdd vdd 0 {vdd}
+vref vref 0 {vdd/2}
+ib vdd ibias dc 10u
+vpp vpp vref dc 0 ac 0
+vpn vpn vref dc 0 ac 0
+vnp nsrc vref dc 0 ac 0
+vnn vnn vref dc 0 ac 0
+xdut vpp vpn fb vnn out ibias vdd 0 dda
+lfb out fb 1e6
+cfb fb nsrc 1
+cl out 0 0.5p
+
+.control
+* differential gain of the p port, the reference of every mode
+alter @vpp[acmag] = 0.5
+alter @vpn[acmag] = 0.5
+alter @vpn[acphase] = 180
+ac lin 1 10 10
+let adiff = vm(out)
+set adiff = "$&adiff"
+
+* p: common step on vpp and vpn
+alter @vpn[acphase] = 0
+alter @vpp[acmag] = 1
+alter @vpn[acmag] = 1
+ac lin 1 10 10
+let cmrr_p_db = 20*log10($adiff/vm(out))
+print cmrr_p_db
+
+* c: common step on all four inputs
+alter @vnp[acmag] = 1
+alter @vnn[acmag] = 1
+ac lin 1 10 10
+let cmrr_c_db = 20*log10($adiff/vm(out))
+print cmrr_c_db
+
+* d: the n port steps against the p port
+alter @vnp[acphase] = 180
+alter @vnn[acphase] = 180
+ac lin 1 10 10
+let cmrr_d_db = 20*log10($adiff/vm(out))
+print cmrr_d_db
+
+* n: common step on vnp and vnn
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+ac lin 1 10 10
+let cmrr_n_db = 20*log10($adiff/vm(out))
+print cmrr_n_db
+
+.endc
+.end

@@ -28,13 +28,13 @@ Each row is one or more active areas of fingers. The diffusion strips are contac
 |---|---|---|
 | bias row | m12, m13 with m11, m16 | three active areas over a substrate tap |
 | sink | m10 | two rows of half the fingers each, over substrate taps |
-| tails | m5, m6 | one row of two-finger units in the order m5 m6 m6 m5, a dummy finger at each end |
+| tails | m5, m6 | four rows of one two-finger unit of each, in the orders m5 m6, m6 m5, m6 m5, m5 m6, a dummy finger at each row end |
 | input quad | m1 to m4 | four rows of two-finger units between two dummy rows, in a P+ ring tied to vss |
 | mirror | m7, m8 | one row in the order m7 m8 m8 m7 with end dummies, in an N+ ring tied to vdd |
 | output row | m9, m14 with m15 | two active areas over a well tap |
 | compensation | cc, rz | cmim with a TopMetal1 strap from the top plate, rppd beside it |
 
-Rows 1 and 4 of the quad hold m1 and m2, and rows 2 and 3 hold m3 and m4. Row 4 is row 1 reversed and row 3 is row 2 reversed, so the four devices share one centroid. In each quad row the source track lies between the two drain tracks. The spines of da and db are kept apart, with vdd between them. A first draft ran them side by side over the whole height, and there da and db coupled by 46 fF and the phase margin at ff_cold was 54.8 deg after extraction. With the spines apart and the quad next to its mirror it is 58.6 deg. A dummy finger has its gate, source and drain on the source net of its row, so LVS drops it.
+Rows 1 and 4 of the quad hold m1 and m2, and rows 2 and 3 hold m3 and m4. Row 4 is row 1 reversed and row 3 is row 2 reversed, so the four devices share one centroid. In each quad row the source track lies between the two drain tracks. The spines of da and db are kept apart, with vdd between them. A first draft ran them side by side over the whole height, and there da and db coupled by 46 fF and the phase margin at ff_cold was 54.8 deg after extraction. With the spines apart and the quad next to its mirror the same sizing gave 58.6 deg. A dummy finger has its gate, source and drain on the source net of its row, so LVS drops it.
 
 | port | spine | direction |
 |---|---|---|
@@ -46,15 +46,35 @@ Rows 1 and 4 of the quad hold m1 and m2, and rows 2 and 3 hold m3 and m4. Row 4 
 
 Every port has a pin shape (10/2) inside its spine and a text (10/25) on it. The kit's PCell library prints a warning that the Python package psutil is missing each time a PCell is drawn. The warning has no effect on the layout.
 
-The run `signoff run signoff/dda.toml` on this layout gave the figures below after extraction, with drc, lvs and pex passing.
+## Results
+
+The benches are plain ngspice decks in `benches/`, fed from `{vdd}` with every input at VDD/2 and 0.5 pF on the output.
+
+| bench | circuit | figures |
+|---|---|---|
+| ac | open loop, closed at DC through an inductor | gain_db, gbw_mhz, pm_deg |
+| op | unity-gain follower through vnp | idd_ua, with the bias current |
+| offset | unity-gain follower through vnp | vos_mv, vos_abs_mv |
+| cmrr | open loop, closed at DC, one ac source on each input | cmrr_p_db, cmrr_n_db, cmrr_c_db, cmrr_d_db |
+
+The run `signoff run signoff/dda.toml` gave the figures below after extraction, with drc, lvs and pex passing. Offset is taken over 100 mismatch samples and CMRR over 30 at each corner. The rows at sf and fs, 1.08 V, -40 C and 125 C are the project's own.
 
 | figure | worst value | at | limit |
 |---|---|---|---|
-| gain_db | 55.2 dB | ss_hot | at least 50 |
-| gbw_mhz | 51.3 MHz | ss_hot | at least 50 |
-| pm_deg | 58.6 deg | ff_cold | at least 55 |
-| idd_ua | 243 uA | ff_hot | at most 300 |
-| area_um2 | 6920 um2 | | at most 5000 (stretch, open) |
+| gain_db | 53.7 dB | ss_hot | at least 50 |
+| gbw_mhz | 53.2 MHz | ss_hot | at least 50 |
+| pm_deg | 61.4 deg | ff_cold | at least 55 |
+| idd_ua | 266 uA | ff_hot | at most 300 |
+| vos_sigma_mv | 1.57 mV | ff_hot | at most 3 |
+| cmrr_p_db | 62.2 dB | ff_hot | at least 55 |
+| cmrr_n_db | 60.6 dB | ss_cold | at least 55 |
+| cmrr_c_db | 58.5 dB | ff_hot | at least 55 |
+| cmrr_d_db | 58.4 dB | ss_hot | at least 55 |
+| cmrr_c_db at sf and fs, 1.08 V | 55.8 dB | fs, 125 C | at least 55 |
+| vos_sys_mv | 2.35 mV | ss_hot | at most 2 (stretch, open) |
+| area_um2 | 9101 um2 | | at most 5000 (stretch, open) |
+
+The CMRR rows rely on M9 running at a higher current density than the mirror, which cancels most of the systematic common-mode gain and costs the systematic offset. The reports CMRR without and with mismatch and DDA attempts give the runs.
 
 ## Sign-off
 
