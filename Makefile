@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CELLS := dda
 DESIGNS := dda
 
-.PHONY: all install netlists layouts test unit signoff clean
+.PHONY: all install netlists layouts tables check test unit signoff clean
 
 all: install netlists layouts
 	signoff sim signoff/dda.toml ac --corner tt
@@ -26,6 +26,12 @@ layouts: install
 unit: install
 	$(BIN)/python -m pytest -q
 
+tables: install
+	$(BIN)/ddasizer tables
+
+check: install tables
+	$(foreach cell,$(CELLS),$(BIN)/ddasizer check $(cell) &&) true
+
 # signoff compares the rebuilt netlists under build/cells with the committed ones
 signoff: install layouts
 	$(foreach cell,$(CELLS),$(BIN)/ddasizer netlist $(cell) --out build/cells/$(cell).spice &&) true
@@ -34,7 +40,7 @@ signoff: install layouts
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: unit signoff
+test: unit check signoff
 
 clean:
 	rm -rf build

@@ -19,7 +19,7 @@ The plan was reviewed once before any design work. Its twelve findings are liste
      - critical
      - The stability rule took the output pole alone. The first-stage node carries the gate of M9, so the real second pole is near 110 MHz at tt, and a design sized to the old rule had 40 to 54 deg of phase margin.
      - A full two-stage model with C1, C2, Cc, the Rz zero and pole and the mirror doublet. M9 is short, and the phase margin is measured at ff_cold.
-     - ac bench at all 7 corners after extraction, and at sf and fs at 1.08 V. The model and its prediction check are open (gm/ID tables and model issue).
+     - ac bench at all 7 corners after extraction, and at sf and fs at 1.08 V. ``ddasizer check dda`` holds the full model's GBW and phase margin against ngspice at all 7 corners, and a unit test works the second pole by hand.
    * - R2
      - critical
      - CMRR has a systematic part. A common step moves both first-stage nodes by about 1/(gm7 R_tail), which left the c mode near 50 dB at ss_hot before any mismatch.
@@ -39,17 +39,17 @@ The plan was reviewed once before any design work. Its twelve findings are liste
      - major
      - E(s) differs from 1 by under 0.03 dB below w0, so a check there passes a halved GB or a flipped sign.
      - Compare at 10 w0 and 30 w0, with the capacitance of node x included.
-     - Open, with the model and the integrator.
+     - A unit test holds E(j 10 w0) to eq. 3-7 worked by hand (1.0755 dB at GB = 75 MHz) and shows that a halved GB1 moves it by more than 0.5 dB. The integrator check is open.
    * - R6
      - major
      - The grounded resistor needs VDS = 0 and long channels, which the tables did not cover, and the saturation rule of the sizer has no exit for a triode device.
      - Tables to L = 10 um, VDS from 0 and VSB to 0.8 V, interpolation in 1/L, a named error outside the grid, triode devices exempt from the saturation rule.
-     - Open, with the gm/ID tables and the resistor.
+     - The tables have these axes, and unit tests probe each axis just inside and just outside. The resistor is open.
    * - R7
      - major
      - One ngspice process for each table point would take about 14 h on 2 cores.
      - One process for each device, corner, L and VSB.
-     - Open, with the gm/ID tables.
+     - A unit test counts 130 processes for one corner. A whole ``ddasizer tables`` run of 910 sweeps took 82 s with 2 workers.
    * - R8
      - major
      - The integrator has no DC path around DDA1, so its output rails on offset in about half the samples.

@@ -21,7 +21,22 @@ def main(argv=None):
     write_layout.add_argument("--record", help="sizing record (default designs/CELL.json)")
     write_layout.add_argument("--out", help="GDS to write (default build/gds/CELL.gds)")
 
+    build_tables = commands.add_parser("tables", help="sweep the kit's MOS devices with ngspice into gm/ID tables")
+    build_tables.add_argument("--corners", help="comma-separated corner names (default every corner of the specification)")
+    build_tables.add_argument("--lengths", help="comma-separated gate lengths in um (default the full axis)")
+    build_tables.add_argument("--vsb", help="comma-separated source-bulk voltages (default the full axis)")
+    build_tables.add_argument("--out", default="build/gmid", help="folder of the tables")
+    build_tables.add_argument("--workers", type=int, default=2, help="ngspice processes at a time")
+
+    check_cell = commands.add_parser("check", help="compare the model's predictions with ngspice at every corner")
+    check_cell.add_argument("cell", choices=sorted(CELLS))
+    check_cell.add_argument("--record", help="sizing record (default designs/CELL.json)")
+    check_cell.add_argument("--netlist", help="netlist to simulate (default cells/CELL.spice)")
+    check_cell.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
+
     arguments = parser.parse_args(argv)
+    if arguments.command == "tables":
+        return tables_command(arguments)
     record_path = arguments.record or f"designs/{arguments.cell}.json"
     try:
         record = load(record_path)
@@ -32,6 +47,8 @@ def main(argv=None):
         print(f"ddasizer: {record_path}: cell: {record['cell']!r}, where {arguments.cell!r} was asked for", file=sys.stderr)
         return 2
 
+    if arguments.command == "check":
+        return check_command(arguments, record)
     if arguments.command == "netlist":
         out = Path(arguments.out or f"cells/{arguments.cell}.spice")
         netlist.write(netlist.render(record, source=record_path), out)
@@ -45,6 +62,53 @@ def main(argv=None):
             print(f"ddasizer: {record_path}: {error}", file=sys.stderr)
             return 2
     print(f"ddasizer: wrote {out}")
+    return 0
+
+
+def numbers(text, name):
+    try:
+        return tuple(float(item) for item in text.split(","))
+    except ValueError:
+        raise SystemExit(f"ddasizer: --{name}: {text!r} is not a list of numbers") from None
+
+
+def tables_command(arguments):
+    from . import sim, tables
+
+    try:
+        corners = sim.corners()
+        if arguments.corners:
+            wanted = arguments.corners.split(",")
+            unknown = sorted(set(wanted) - {corner.name for corner in corners})
+            if unknown:
+                print(f"ddasizer: unknown corner {' '.join(unknown)}", file=sys.stderr)
+                return 2
+            corners = [corner for corner in corners if corner.name in wanted]
+        lengths = numbers(arguments.lengths, "lengths") if arguments.lengths else tables.LENGTHS
+        vsb = numbers(arguments.vsb, "vsb") if arguments.vsb else tables.VSB
+        written = tables.build(corners, out_dir=arguments.out, runs_dir=f"{arguments.out}/runs", workers=arguments.workers, lengths=lengths, vsb=vsb)
+    except (sim.SimulationError, tables.TableError) as error:
+        print(f"ddasizer: {error}", file=sys.stderr)
+        return 1
+    print(f"ddasizer: wrote {len(written)} tables in {arguments.out}")
+    return 0
+
+
+def check_command(arguments, record):
+    from . import check, sim, tables
+
+    netlist = arguments.netlist or f"cells/{arguments.cell}.spice"
+    try:
+        rows = check.run(record, netlist, table_dir=arguments.tables)
+    except (sim.SimulationError, tables.TableError, ValueError) as error:
+        print(f"ddasizer: check: {error}", file=sys.stderr)
+        return 1
+    check.report(rows, sys.stdout)
+    check.save(rows, f"build/check/{arguments.cell}.json")
+    misses = [row for row in rows if not row["pass"]]
+    if misses:
+        print(f"ddasizer: check: {len(misses)} predictions outside their tolerance", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,0 +1,116 @@
+import cmath
+import math
+from dataclasses import dataclass
+
+
+@dataclass
+class Stage:
+    """Small-signal elements of the DDA at one operating point, in SI units."""
+
+    gm1: float
+    cdg1: float
+    g1: float
+    c1: float
+    gm7: float
+    gdb: float
+    cdb: float
+    gm9: float
+    cdg9: float
+    g2: float
+    c2: float
+    cgd9: float
+    cc: float
+    rz: float
+
+
+def response(stage, frequency):
+    """Open-loop gain out / (vpp - vpn) at one frequency.
+
+    Each input device takes half the signal current. Its drain charge follows
+    the gate too, which the drain-gate transcapacitance cdg1 turns into a
+    right-half-plane zero near 2.5 times the input devices' fT. The vpn side
+    reaches the first-stage node through the mirror, whose diode node gives
+    the doublet.
+    """
+    s = 2j * math.pi * frequency
+    drive = (stage.gm1 - s * stage.cdg1) / 2
+    mirrored = drive * stage.gm7 / (stage.gdb + s * stage.cdb)
+    branch = 1 / (stage.rz + 1 / (s * stage.cc)) if frequency > 0 else 0.0
+    couple = s * stage.cgd9
+
+    # nodal equations of the first-stage node (a) and the output (o)
+    a11 = stage.g1 + s * stage.c1 + branch + couple
+    a12 = -branch - couple
+    a21 = stage.gm9 - s * stage.cdg9 - branch - couple
+    a22 = stage.g2 + s * stage.c2 + branch + couple
+    current = -(drive + mirrored)
+    determinant = a11 * a22 - a12 * a21
+    v_first = current * a22 / determinant
+    return -a21 * v_first / a22
+
+
+def dc_gain(stage):
+    return (stage.gm1 / 2) * (1 + stage.gm7 / stage.gdb) / stage.g1 * stage.gm9 / stage.g2
+
+
+def unity_crossing(stage, low=1e3, high=1e11):
+    """Unity-gain frequency and phase margin from the full response, found by bisection in log frequency."""
+    if abs(response(stage, low)) <= 1:
+        raise ValueError("the gain is below 1 at the lowest frequency")
+    if abs(response(stage, high)) >= 1:
+        raise ValueError("the gain is above 1 at the highest frequency")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(response(stage, middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    frequency = math.sqrt(low * high)
+    phase = unwrapped_phase(stage, frequency)
+    return frequency, 180 + phase
+
+
+def unwrapped_phase(stage, frequency, points=400):
+    start = 1.0
+    previous = math.degrees(cmath.phase(response(stage, start)))
+    total = previous
+    for index in range(1, points + 1):
+        f = start * (frequency / start) ** (index / points)
+        now = math.degrees(cmath.phase(response(stage, f)))
+        step = (now - previous + 180) % 360 - 180
+        total += step
+        previous = now
+    return total
+
+
+def cmrr_systematic(mode, a1, gm7, r_tail, eta):
+    """Systematic CMRR of one mode with the two first-stage nodes balanced, as a ratio.
+
+    A common step on both ports moves both tail currents by 1/(R_tail (1 + eta))
+    per volt, and the mirror moves the first-stage node by that current over gm7,
+    so CMRR_c = A1 gm7 R_tail (1 + eta). A step on one port moves one tail, which
+    gives 6 dB more, and opposite steps on the two ports cancel to this order.
+    """
+    cmrr_c = a1 * gm7 * r_tail * (1 + eta)
+    ratios = {"c": cmrr_c, "p": 2 * cmrr_c, "n": 2 * cmrr_c, "d": math.inf}
+    if mode not in ratios:
+        raise ValueError(f"unknown CMRR mode {mode!r}")
+    return ratios[mode]
+
+
+def offset_sigma(pairs, mirror, input_gm_id, mirror_gm_id):
+    """Input-referred offset sigma (V) from Pelgrom's law: sigma(dVT) = A / sqrt(W L).
+
+    pairs and mirror are (A in V um, W in um, L in um). Each mirror device carries
+    two input currents, so its term is scaled by gm7/gm1 = 2 (gm/ID)7 / (gm/ID)1.
+    """
+    a_in, w_in, l_in = pairs
+    a_m, w_m, l_m = mirror
+    one_input = a_in / math.sqrt(w_in * l_in)
+    one_mirror = a_m / math.sqrt(w_m * l_m) * 2 * mirror_gm_id / input_gm_id
+    return math.sqrt(4 * one_input ** 2 + 2 * one_mirror ** 2)
+
+
+def second_pole(gm9, c1, c2, cc):
+    """Non-dominant pole of the compensated two-stage amplifier (rad/s), Rz aside."""
+    return gm9 * cc / (c1 * c2 + cc * (c1 + c2))

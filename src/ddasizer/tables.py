@@ -1,0 +1,182 @@
+import os
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+
+from . import sim
+
+LENGTHS = (0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 10)
+VGS = tuple(round(0.01 * step, 2) for step in range(133))
+VDS = (0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.32)
+VSB = (0, 0.2, 0.4, 0.6, 0.8)
+WIDTH_UM = 5.0
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# names of the PSP operating-point parameters; its cgd and cdd are intrinsic only, so the
+# gate-drain overlap and the drain junction are swept too and added to them
+QUANTITIES = {"id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb", "cgg": "cgg", "cgs": "cgs", "cgd": "cgd", "cdd": "cdd", "cdg": "cdg", "vth": "vth", "vdsat": "vdss"}
+SWEPT = dict(QUANTITIES, cgdol="cgdol", cjd="cjd")
+PER_WIDTH = {"id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdg"}
+
+
+class TableError(Exception):
+    pass
+
+
+class OutsideGrid(TableError):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    device: str
+    corner: sim.Corner
+    length: float
+    vsb: float
+    vds: tuple = VDS
+    vgs_step: float = 0.01
+    vgs_points: int = len(VGS)
+
+
+def plan(corners, devices=DEVICES, lengths=LENGTHS, vsb=VSB):
+    return [Job(device, corner, length, bias) for device in devices for corner in corners for length in lengths for bias in vsb]
+
+
+def deck(job):
+    # a pmos is driven with every terminal voltage negated, so one table layout serves both
+    sign = -1 if job.device.endswith("pmos") else 1
+    params = " ".join(f"@n.xm1.n{job.device}[{name}]" for name in SWEPT.values())
+    stop = sign * job.vgs_step * (job.vgs_points - 1)
+    return "\n".join(
+        [
+            f"{job.device} sweep, L {job.length:g} um, VSB {job.vsb:g} V",
+            sim.header(job.corner).rstrip(),
+            "vg g 0 0",
+            "vd d 0 0",
+            f"vb b 0 {-sign * job.vsb:g}",
+            f"xm1 d g 0 b {job.device} w={WIDTH_UM:g}u l={job.length:g}u ng=1",
+            ".control",
+            "set num_threads=1",
+            "set appendwrite",
+            "set wr_singlescale",
+            f"save {params}",
+            f"foreach vds {' '.join(f'{sign * value:g}' for value in job.vds)}",
+            "  alter vd dc = $vds",
+            f"  dc vg 0 {stop:g} {sign * job.vgs_step:g}",
+            f"  wrdata sweep.txt {params}",
+            "end",
+            ".endc",
+            ".end",
+            "",
+        ]
+    )
+
+
+def run_job(job, folder):
+    sweep = Path(folder) / "sweep.txt"
+    if sweep.exists():
+        sweep.unlink()
+    sim.run(deck(job), folder)
+    return read_sweep(sweep, job)
+
+
+def read_sweep(sweep, job):
+    if not sweep.is_file():
+        raise TableError(f"{sweep}: ngspice wrote no sweep")
+    try:
+        data = np.loadtxt(sweep, ndmin=2)
+    except ValueError as error:
+        raise TableError(f"{sweep}: unreadable sweep ({error})") from None
+    rows, columns = len(job.vds) * job.vgs_points, 1 + len(SWEPT)
+    if data.shape != (rows, columns) or not np.all(np.isfinite(data)):
+        raise TableError(f"{sweep}: {data.shape[0]} rows of {data.shape[1]} columns, where {rows} of {columns} were expected")
+    swept = dict(zip(SWEPT, np.abs(data[:, 1:]).T))
+    swept["cgd"] = swept["cgd"] + swept["cgdol"]
+    swept["cdd"] = swept["cdd"] + swept["cjd"] + swept["cgdol"]
+    values = np.stack([swept[name] for name in QUANTITIES], axis=-1)
+    return values.reshape(len(job.vds), job.vgs_points, len(QUANTITIES))
+
+
+def build(corners, out_dir="build/gmid", runs_dir="build/gmid/runs", workers=2, devices=DEVICES, lengths=LENGTHS, vsb=VSB, runner=run_job, progress=sys.stderr):
+    jobs = plan(corners, devices, lengths, vsb)
+    results = {}
+
+    def work(job):
+        folder = Path(runs_dir) / f"{job.device}_{job.corner.name}_l{job.length:g}_vsb{job.vsb:g}"
+        return job, runner(job, folder)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for count, (job, values) in enumerate(pool.map(work, jobs), start=1):
+            results[job] = values
+            if progress:
+                print(f"\rtables: {count}/{len(jobs)} sweeps", end="", file=progress, flush=True)
+    if progress:
+        print(file=progress)
+
+    written = []
+    for device in devices:
+        for corner in corners:
+            cube = np.stack([np.stack([results[Job(device, corner, length, bias)] for bias in vsb]) for length in lengths])
+            arrays = {name: cube[..., index] / (WIDTH_UM if name in PER_WIDTH else 1.0) for index, name in enumerate(QUANTITIES)}
+            path = Path(out_dir) / f"{device}_{corner.name}.npz"
+            save(path, arrays, lengths, vsb, corner)
+            written.append(path)
+    return written
+
+
+def save(path, arrays, lengths, vsb, corner):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".npz")
+    os.close(handle)
+    try:
+        np.savez_compressed(
+            temporary,
+            length=np.array(lengths, float),
+            vsb=np.array(vsb, float),
+            vds=np.array(VDS, float),
+            vgs=np.array(VGS, float),
+            corner=np.array(corner.name),
+            temp=np.array(corner.temp),
+            **{name: value.astype(np.float32) for name, value in arrays.items()},
+        )
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+class Table:
+    """gm/ID table of one device at one corner; lookups interpolate in 1/L, VSB, VDS and VGS."""
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise TableError(f"{path}: no such table; run ddasizer tables")
+        try:
+            with np.load(path) as data:
+                self.length = data["length"]
+                self.axes = (1 / self.length[::-1], data["vsb"], data["vds"], data["vgs"])
+                self.values = {name: data[name][::-1].astype(float) for name in QUANTITIES}
+                self.corner = str(data["corner"])
+        except (KeyError, ValueError, OSError) as error:
+            raise TableError(f"{path}: not a complete table ({error})") from None
+        self.path = path
+        self._interpolators = {}
+
+    def look(self, name, length, vgs, vds, vsb=0.0):
+        if name not in self.values:
+            raise TableError(f"{self.path}: no quantity {name}")
+        point = (1 / length, vsb, vds, vgs)
+        for axis, value, label in zip(self.axes, point, ("1/L", "VSB", "VDS", "VGS")):
+            if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
+                shown = 1 / value if label == "1/L" else value
+                raise OutsideGrid(f"{self.path}: {label if label != '1/L' else 'L'} = {shown:g} is outside the table")
+        if name not in self._interpolators:
+            self._interpolators[name] = RegularGridInterpolator(self.axes, self.values[name])
+        return float(np.squeeze(self._interpolators[name](point)))

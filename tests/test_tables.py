@@ -1,0 +1,131 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ddasizer import check, sim, tables
+from ddasizer.cli import main
+from ddasizer.tables import OutsideGrid, Table, TableError
+from ddasizer.topology import CELLS
+
+CASES = Path("tests/cases/gmid")
+
+
+@pytest.fixture(scope="module")
+def nmos():
+    return Table(CASES / "sg13_lv_nmos_tt.npz")
+
+
+def tt():
+    return [corner for corner in sim.corners() if corner.name == "tt"]
+
+
+def test_grid_point_is_returned_exactly(nmos):
+    with np.load(CASES / "sg13_lv_nmos_tt.npz") as data:
+        stored = data["gm"][1, 0, 7, 60]
+    assert nmos.look("gm", 2, 0.6, 0.3, 0) == pytest.approx(stored, rel=1e-6)
+
+
+@pytest.mark.parametrize(
+    "inside, outside",
+    [
+        ({"length": 0.5}, {"length": 0.49}),
+        ({"length": 10}, {"length": 10.1}),
+        ({"vgs": 0.0}, {"vgs": -0.005}),
+        ({"vgs": 1.32}, {"vgs": 1.325}),
+        ({"vds": 0.0}, {"vds": -0.005}),
+        ({"vds": 1.32}, {"vds": 1.33}),
+        ({"vsb": 0.0}, {"vsb": -0.01}),
+        ({"vsb": 0.6}, {"vsb": 0.61}),
+    ],
+)
+def test_edges_of_each_axis(nmos, inside, outside):
+    point = {"length": 2, "vgs": 0.6, "vds": 0.6, "vsb": 0.0}
+    assert nmos.look("id", **dict(point, **inside)) >= 0
+    with pytest.raises(OutsideGrid):
+        nmos.look("id", **dict(point, **outside))
+
+
+def test_current_rises_with_gate_and_falls_with_length(nmos):
+    assert nmos.look("id", 2, 0.7, 0.6) > nmos.look("id", 2, 0.6, 0.6)
+    assert nmos.look("id", 10, 0.6, 0.6) < nmos.look("id", 2, 0.6, 0.6) < nmos.look("id", 0.5, 0.6, 0.6)
+
+
+def test_unknown_quantity_fails(nmos):
+    with pytest.raises(TableError, match="no quantity"):
+        nmos.look("beta", 2, 0.6, 0.6)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(TableError, match="no such table"):
+        Table(tmp_path / "absent.npz")
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "garbled.npz"
+    path.write_bytes(b"not a table")
+    with pytest.raises(TableError, match="not a complete table"):
+        Table(path)
+
+
+def test_one_process_per_device_length_and_body_bias(tmp_path):
+    calls = []
+
+    def runner(job, folder):
+        calls.append((job.device, job.length, job.vsb))
+        return np.ones((len(job.vds), job.vgs_points, len(tables.QUANTITIES)))
+
+    written = tables.build(tt(), out_dir=tmp_path, runs_dir=tmp_path / "runs", runner=runner, progress=None)
+    assert len(tables.plan(tt())) == 2 * 13 * 5
+    assert len(calls) == len(set(calls)) == 130
+    assert sorted(path.name for path in written) == ["sg13_lv_nmos_tt.npz", "sg13_lv_pmos_tt.npz"]
+
+
+def test_failed_sweep_leaves_no_table(tmp_path):
+    def runner(job, folder):
+        if job.length == 2:
+            raise tables.TableError("sweep lost")
+        return np.ones((len(job.vds), job.vgs_points, len(tables.QUANTITIES)))
+
+    with pytest.raises(TableError, match="sweep lost"):
+        tables.build(tt(), out_dir=tmp_path, runs_dir=tmp_path / "runs", runner=runner, progress=None)
+    assert not list(tmp_path.glob("*.npz"))
+
+
+def test_short_or_garbled_sweep_fails(tmp_path):
+    job = tables.plan(tt(), lengths=(2,), vsb=(0,))[0]
+    sweep = tmp_path / "sweep.txt"
+    with pytest.raises(TableError, match="wrote no sweep"):
+        tables.read_sweep(sweep, job)
+    sweep.write_text("0 1 2\n")
+    with pytest.raises(TableError, match="expected"):
+        tables.read_sweep(sweep, job)
+    sweep.write_text("0 one two\n")
+    with pytest.raises(TableError, match="unreadable"):
+        tables.read_sweep(sweep, job)
+
+
+def test_unknown_corner_refused(capsys):
+    assert main(["tables", "--corners", "nokit"]) == 2
+    assert "unknown corner nokit" in capsys.readouterr().err
+
+
+def test_design_inside_the_grid_at_every_corner(tmp_path):
+    record = json.loads(Path("designs/dda.json").read_text())
+    cell = CELLS["dda"]
+    for corner in sim.corners():
+        log = sim.run(check.deck(record, corner, "cells/dda.spice"), tmp_path / corner.name)
+        values = sim.figures(log, [f"{node}_v" for node in check.NODES] + ["vdd_v"])
+        voltages = {node: values[f"{node}_v"] for node in check.NODES}
+        half = values["vdd_v"] / 2
+        voltages.update(vdd=values["vdd_v"], vss=0.0, vpp=half, vpn=half, vnn=half, vnp=values["fb_v"], z=values["da_v"])
+        for name, device in cell.devices.items():
+            if not device.model.startswith("sg13_lv_"):
+                continue
+            vgs, vds, vsb = check.terminals(cell, name, voltages)
+            where = f"{name} at {corner.name}"
+            assert min(tables.LENGTHS) <= record["devices"][name]["l_um"] <= max(tables.LENGTHS), where
+            assert 0 <= vgs <= max(tables.VGS), where
+            assert 0 <= vds <= max(tables.VDS), where
+            assert 0 <= vsb <= max(tables.VSB), where

@@ -6,6 +6,8 @@ amr-dda-sizer sizes analog blocks for the IHP SG13G2 process with its 1.2 V core
 |---|---|---|
 | `ddasizer netlist dda` | `designs/dda.json` | `cells/dda.spice` |
 | `ddasizer layout dda` | `designs/dda.json` | `build/gds/dda.gds` |
+| `ddasizer tables` | ngspice, the kit's MOS models | `build/gmid/DEVICE_CORNER.npz` |
+| `ddasizer check dda` | `designs/dda.json`, `cells/dda.spice`, the tables | `build/check/dda.json` |
 
 A record that is missing, garbled, names an unknown device or kit, lacks a field or holds a size that is not positive stops either command with exit code 2 and a message that names the file and the field. Nothing is written then.
 
@@ -13,7 +15,7 @@ A record that is missing, garbled, names an unknown device or kit, lacks a field
 
 ```
 make        # installs the package in build/venv, writes the netlist and the layout, prints the ac figures at tt
-make test   # unit tests, every netlist and layout from source, signoff run on every design, the pending list
+make test   # unit tests, the gm/ID tables and the prediction check, every netlist and layout from source, signoff run on every design, the pending list
 ```
 
 Both commands set up a fresh clone by themselves. They need Python 3.11 with `venv`, and the packages of `pyproject.toml` (numpy, scipy, klayout and pytest) come from PyPI. `.ci/run` installs what CI needs and calls `make test`.
@@ -45,6 +47,30 @@ Rows 1 and 4 of the quad hold m1 and m2, and rows 2 and 3 hold m3 and m4. Row 4 
 | vdd, vss | Metal2, 1 um | supplies |
 
 Every port has a pin shape (10/2) inside its spine and a text (10/25) on it. The kit's PCell library prints a warning that the Python package psutil is missing each time a PCell is drawn. The warning has no effect on the layout.
+
+## Tables and model
+
+`ddasizer tables` sweeps sg13_lv_nmos and sg13_lv_pmos (W = 5 um, one finger) at every corner of the specification. One ngspice process with one thread runs the VGS sweep at each VDS for one device, corner, L and VSB, in its own folder under `build/gmid/runs`, and two processes run at a time. Each table holds id, gm, gds, gmb, cgg, cgs, cgd, cdd, cdg, vth and vdsat, the currents and capacitances per um of width. The kit's cgd and cdd are intrinsic only, so the gate-drain overlap is added to cgd and the overlap and drain junction to cdd. Lookups interpolate linearly in 1/L, VSB, VDS and VGS, and a point outside the grid raises `OutsideGrid`. A sweep that fails or comes back short stops the build, and no table is written then.
+
+| axis | points |
+|---|---|
+| L (um) | 0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 10 |
+| VGS (V) | 0 to 1.32 in 10 mV steps |
+| VDS (V) | 0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.32 |
+| VSB (V) | 0, 0.2, 0.4, 0.6, 0.8 |
+
+The model in `src/ddasizer/model/` codes the relations of The Design of CMOS DDA and DDA Differential Integrator (eq. 2-3 to 2-5 and 3-4 to 3-10) and the two-stage small-signal model of the DDA. The small-signal model solves the first-stage node and the output with Cc, Rz and the gate-drain capacitance of M9, and it takes the mirror as a pole on the diode node. The drain charge of an input device follows its gate, which gives a right-half-plane zero near 2.5 times the input devices' fT (about 300 MHz at tt with 2 um inputs). A first version without that term put the phase margin 13 deg to 23 deg too high.
+
+`ddasizer check dda` simulates the committed netlist at every corner, reads the node voltages and device currents, looks up each device in the tables at its simulated current density, and compares the model's figures with the ngspice ac run. It prints every comparison with its tolerance, and it exits with 1 on any miss, on a failed simulation or on a missing table. The supply current is predicted from the node voltages alone. The run `ddasizer check dda` gave the errors below.
+
+| figure | tolerance | largest error | at |
+|---|---|---|---|
+| gain_db | 3 dB | 1.96 dB | ff_hot |
+| gbw_mhz | 20 % | 5.1 % | ss_cold |
+| pm_deg | 8 deg | 5.83 deg, predicted high | ff_cold |
+| idd_ua | 10 % | 0.3 % | ff_hot |
+
+The model's phase margin is 3 deg to 6 deg higher than ngspice at every corner, so a sizer that uses it must keep that much in hand.
 
 ## Results
 
@@ -86,14 +112,20 @@ The project is signed off by `signoff`, a command that the project needs on the 
 
 The specification files and the first pending list are copies of a locked set and are never edited. The pending list only loses rows as they are met, and every row says why it is open.
 
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project. The copy must then fail the command named in its `[[fault]]` entry.
+
+| fault | patch | caught by |
+|---|---|---|
+| beta_half | drops the factor of 2 from beta in eq. 3-10 and in the linear range | the model tests against ngspice (`tests/test_model.py`) |
+
 ## Folders
 
 | folder | contents |
 |---|---|
-| `src/ddasizer/` | record loader, cell topologies, netlist writer, layout generator and router, command line |
+| `src/ddasizer/` | record loader, cell topologies, netlist writer, layout generator and router, gm/ID tables, model, prediction check, command line |
 | `designs/` | sizing records |
 | `cells/` | netlists written from the records |
 | `benches/` | ngspice testbenches |
 | `signoff/` | configurations, specification, pending list |
-| `tests/` | unit tests, with inputs written here in `tests/cases/` |
+| `tests/` | unit tests, with inputs written here in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review and reports |
