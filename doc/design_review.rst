@@ -69,7 +69,7 @@ The plan was reviewed once before any design work. Its twelve findings are liste
      - minor
      - The offset estimate used a mirror ratio of 0.9 where each mirror device carries two input currents, and left out the current-factor and length terms.
      - Larger inputs and the full Pelgrom budget in the sizer.
-     - offset bench, 100 mismatch samples at all 7 corners and at sf and fs at 1.08 V, after extraction (1.58 mV sigma at most, with 96 um2 inputs). The comparison with the sizer's estimate is open.
+     - offset bench, 100 mismatch samples at all 7 corners and at sf and fs at 1.08 V, after extraction (1.58 mV sigma at most, with 96 um2 inputs). ``ddasizer check dda`` holds the Pelgrom budget to 50 samples at each corner within 25 % (it was 9 % to 10 % low). The factuo and dL terms are not in the budget yet.
    * - R12
      - minor
      - The tail had about 0.15 V of VDS at ss_cold, 15 mV over vdsat.

@@ -21,6 +21,8 @@ from ddasizer.tables import Table
         ("gain_db", 53.1, 50.0, False),
         ("idd_ua", 110.1, 100.0, False),
         ("idd_ua", 90.1, 100.0, True),
+        ("vos_sigma_mv", 1.26, 1.0, False),
+        ("vos_sigma_mv", 0.76, 1.0, True),
     ],
 )
 def test_tolerance_edges(figure, predicted, simulated, good):
@@ -34,6 +36,14 @@ def test_printed_figures_are_read_and_a_missing_one_fails():
         sim.figures(log, ["gbw_mhz"])
     with pytest.raises(sim.SimulationError):
         sim.figures("gain_db = fast\n", ["gain_db"])
+
+
+def test_mismatch_header_names_the_sample():
+    tt = next(corner for corner in sim.corners() if corner.name == "tt")
+    text = sim.header(tt, mismatch=True, seed=7)
+    assert ".lib cornerMOSlv.lib mos_tt_mismatch" in text
+    assert ".option seed=7" in text
+    assert "mismatch" not in sim.header(tt)
 
 
 def test_failing_deck_fails(tmp_path):
@@ -58,6 +68,6 @@ def test_missing_tables_stop_the_check(tmp_path, capsys):
 def test_prediction_at_tt_with_the_small_tables(tmp_path):
     record = json.loads(Path("designs/dda.json").read_text())
     tt = [corner for corner in sim.corners() if corner.name == "tt"]
-    rows = check.run(record, "cells/dda.spice", table_dir="tests/cases/gmid", runs_dir=tmp_path, corners=tt)
+    rows = check.run(record, "cells/dda.spice", table_dir="tests/cases/gmid", runs_dir=tmp_path, corners=tt, samples=20)
     assert {row["figure"] for row in rows} == set(check.TOLERANCE)
     assert all(row["pass"] for row in rows), rows

@@ -1,16 +1,21 @@
 import json
 import math
 import os
+import statistics
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import sim
-from .model import Stage, dc_gain, unity_crossing
+from .model import Stage, dc_gain, offset_sigma as pelgrom_sigma, unity_crossing
 from .tables import PER_WIDTH, Table
 from .topology import CELLS
 
 # plan's prediction tolerances
-TOLERANCE = {"gain_db": ("dB", 3.0), "gbw_mhz": ("relative", 0.20), "pm_deg": ("deg", 8.0), "idd_ua": ("relative", 0.10)}
+TOLERANCE = {"gain_db": ("dB", 3.0), "gbw_mhz": ("relative", 0.20), "pm_deg": ("deg", 8.0), "idd_ua": ("relative", 0.10), "vos_sigma_mv": ("relative", 0.25)}
+SAMPLES = 50
+# sigma(dVT) = A / sqrt(W L) of the kit's mismatch library, in V um
+PELGROM = {"sg13_lv_nmos": 3.9e-3, "sg13_lv_pmos": 2.2e-3}
 LOAD = 0.5e-12
 NODES = ("da", "db", "tp", "tn", "out", "nc", "vcas", "pb", "ibias", "fb")
 
@@ -61,6 +66,35 @@ print gbw_mhz pm_deg cc_f
 .endc
 .end
 """
+
+
+def offset_deck(corner, netlist, seed):
+    return f"""dda follower through vnp, one mismatch sample
+{sim.header(corner, mismatch=True, seed=seed)}.include {Path(netlist).resolve()}
+vdd vdd 0 {{vdd}}
+vref vref 0 {{vdd/2}}
+ib vdd ibias dc 10u
+xdut vref vref out vref out ibias vdd 0 dda
+.control
+set num_threads=1
+op
+let vos_mv = 1e3*(v(out) - v(vref))
+print vos_mv
+.endc
+.end
+"""
+
+
+def offset_sigma(corner, netlist, runs_dir, samples=SAMPLES, workers=2):
+    def one(seed):
+        log = sim.run(offset_deck(corner, netlist, seed), Path(runs_dir) / f"{corner.name}_offset" / str(seed))
+        return sim.figures(log, ["vos_mv"])["vos_mv"]
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        values = list(pool.map(one, range(1, samples + 1)))
+    if len(set(values)) < 2:
+        raise sim.SimulationError(f"{corner.name}: the mismatch samples did not vary")
+    return statistics.stdev(values)
 
 
 def terminals(cell, name, voltages):
@@ -120,9 +154,17 @@ def predict(record, tables, voltages, currents, cc, rz):
         rz=rz,
     )
     unity, margin = unity_crossing(stage)
+
+    # Pelgrom budget of the four inputs and the mirror, with gm/ID at the simulated currents
+    def pelgrom(name):
+        size = record["devices"][name]
+        return (PELGROM[cell.devices[name].model], size["w_um"], size["l_um"])
+
+    ratio = {name: q(name, "gm") / currents[name] for name in ("m1", "m7")}
+    sigma = pelgrom_sigma(pelgrom("m1"), pelgrom("m7"), ratio["m1"], ratio["m7"])
     # the supply current is predicted from the node voltages alone
     supply = sum(device(tables, record, cell, name, voltages, "id") for name in ("m7", "m8", "m9", "m14", "m15")) + record["bias"]["ibias_ua"] * 1e-6
-    return {"gain_db": 20 * math.log10(dc_gain(stage)), "gbw_mhz": unity / 1e6, "pm_deg": margin, "idd_ua": supply * 1e6}
+    return {"gain_db": 20 * math.log10(dc_gain(stage)), "gbw_mhz": unity / 1e6, "pm_deg": margin, "idd_ua": supply * 1e6, "vos_sigma_mv": sigma * 1e3}
 
 
 def compare(figure, predicted, simulated):
@@ -134,7 +176,7 @@ def compare(figure, predicted, simulated):
     return error, error <= limit
 
 
-def run(record, netlist, table_dir="build/gmid", runs_dir="build/check/runs", corners=None):
+def run(record, netlist, table_dir="build/gmid", runs_dir="build/check/runs", corners=None, samples=SAMPLES):
     rows = []
     for corner in corners or sim.corners():
         tables = {model: Table(Path(table_dir) / f"{model}_{corner.name}.npz") for model in ("sg13_lv_nmos", "sg13_lv_pmos")}
@@ -146,6 +188,7 @@ def run(record, netlist, table_dir="build/gmid", runs_dir="build/check/runs", co
         voltages = {node: values[f"{node}_v"] for node in NODES}
         voltages.update({"vdd": values["vdd_v"], "vss": 0.0, "vpp": values["vdd_v"] / 2, "vpn": values["vdd_v"] / 2, "vnn": values["vdd_v"] / 2, "vnp": values["fb_v"], "z": values["da_v"]})
         predicted = predict(record, tables, voltages, currents, values["cc_f"], values["rz_ohm"])
+        values["vos_sigma_mv"] = offset_sigma(corner, netlist, runs_dir, samples)
         for figure in TOLERANCE:
             error, good = compare(figure, predicted[figure], values[figure])
             rows.append({"corner": corner.name, "figure": figure, "predicted": predicted[figure], "simulated": values[figure], "error": error, "tolerance": TOLERANCE[figure], "pass": good})
@@ -153,13 +196,13 @@ def run(record, netlist, table_dir="build/gmid", runs_dir="build/check/runs", co
 
 
 def report(rows, stream):
-    print(f"{'corner':<8} {'figure':<8} {'predicted':>10} {'simulated':>10} {'error':>8} {'tolerance':>10}  verdict", file=stream)
+    print(f"{'corner':<8} {'figure':<12} {'predicted':>10} {'simulated':>10} {'error':>8} {'tolerance':>10}  verdict", file=stream)
     for row in rows:
         kind, limit = row["tolerance"]
         error = f"{100 * row['error']:.1f} %" if kind == "relative" else f"{row['error']:.2f}"
         tolerance = f"{100 * limit:.0f} %" if kind == "relative" else f"{limit:g} {kind}"
         verdict = "ok" if row["pass"] else "MISS"
-        print(f"{row['corner']:<8} {row['figure']:<8} {row['predicted']:>10.3f} {row['simulated']:>10.3f} {error:>8} {tolerance:>10}  {verdict}", file=stream)
+        print(f"{row['corner']:<8} {row['figure']:<12} {row['predicted']:>10.3f} {row['simulated']:>10.3f} {error:>8} {tolerance:>10}  {verdict}", file=stream)
 
 
 def save(rows, path):

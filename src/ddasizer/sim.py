@@ -34,9 +34,12 @@ def corners(limits=LIMITS):
     return [Corner(row["name"], row["process"], row["vdd"], row["temp"], row.get("res", "typ"), row.get("cap", "typ")) for row in rows]
 
 
-def header(corner):
-    lines = [f".lib cornerMOSlv.lib mos_{corner.process}", f".lib cornerRES.lib res_{corner.res}", f".lib cornerCAP.lib cap_{corner.cap}"]
+def header(corner, mismatch=False, seed=None):
+    mos = f"mos_{corner.process}_mismatch" if mismatch else f"mos_{corner.process}"
+    lines = [f".lib cornerMOSlv.lib {mos}", f".lib cornerRES.lib res_{corner.res}", f".lib cornerCAP.lib cap_{corner.cap}"]
     lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     return "\n".join(lines) + "\n"
 
 

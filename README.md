@@ -61,7 +61,7 @@ Every port has a pin shape (10/2) inside its spine and a text (10/25) on it. The
 
 The model in `src/ddasizer/model/` codes the relations of The Design of CMOS DDA and DDA Differential Integrator (eq. 2-3 to 2-5 and 3-4 to 3-10) and the two-stage small-signal model of the DDA. The small-signal model solves the first-stage node and the output with Cc, Rz and the gate-drain capacitance of M9, and it takes the mirror as a pole on the diode node. The drain charge of an input device follows its gate, which gives a right-half-plane zero near 2.5 times the input devices' fT (about 300 MHz at tt with 2 um inputs). A first version without that term put the phase margin 13 deg to 23 deg too high.
 
-`ddasizer check dda` simulates the committed netlist at every corner, reads the node voltages and device currents, looks up each device in the tables at its simulated current density, and compares the model's figures with the ngspice ac run. It prints every comparison with its tolerance, and it exits with 1 on any miss, on a failed simulation or on a missing table. The supply current is predicted from the node voltages alone. The run `ddasizer check dda` gave the errors below.
+`ddasizer check dda` simulates the committed netlist at every corner, reads the node voltages and device currents, looks up each device in the tables at its simulated current density, and compares the model's figures with the ngspice ac run. The offset sigma is the Pelgrom budget of the four inputs and the mirror against 50 mismatch samples of the follower at each corner. It prints every comparison with its tolerance, and it exits with 1 on any miss, on a failed simulation or on a missing table. The supply current is predicted from the node voltages alone. The run `ddasizer check dda` gave the errors below.
 
 | figure | tolerance | largest error | at |
 |---|---|---|---|
@@ -69,8 +69,9 @@ The model in `src/ddasizer/model/` codes the relations of The Design of CMOS DDA
 | gbw_mhz | 20 % | 5.1 % | ss_cold |
 | pm_deg | 8 deg | 5.83 deg, predicted high | ff_cold |
 | idd_ua | 10 % | 0.3 % | ff_hot |
+| vos_sigma_mv | 25 % | 9.8 %, predicted low | ss_hot |
 
-The model's phase margin is 3 deg to 6 deg higher than ngspice at every corner, so a sizer that uses it must keep that much in hand.
+The model's phase margin is 3 deg to 6 deg higher than ngspice at every corner, so a sizer that uses it must keep that much in hand. Its offset sigma is about 9 % low, as the budget leaves out the current-factor and length terms. CMRR is not predicted yet (signoff/pending).
 
 ## Results
 
