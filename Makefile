@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CELLS := dda
 DESIGNS := dda
 
-.PHONY: all install netlists layouts tables check test unit signoff clean
+.PHONY: all install netlists layouts tables check centroid test unit signoff clean
 
 all: install netlists layouts
 	signoff sim signoff/dda.toml ac --corner tt
@@ -32,6 +32,9 @@ tables: install
 check: install tables
 	$(foreach cell,$(CELLS),$(BIN)/ddasizer check $(cell) &&) true
 
+centroid: layouts
+	$(foreach cell,$(CELLS),$(BIN)/ddasizer centroid $(cell) &&) true
+
 # signoff compares the rebuilt netlists under build/cells with the committed ones
 signoff: install layouts
 	$(foreach cell,$(CELLS),$(BIN)/ddasizer netlist $(cell) --out build/cells/$(cell).spice &&) true
@@ -40,7 +43,7 @@ signoff: install layouts
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: unit check signoff
+test: unit check centroid signoff
 
 clean:
 	rm -rf build

@@ -34,9 +34,15 @@ def main(argv=None):
     check_cell.add_argument("--netlist", help="netlist to simulate (default cells/CELL.spice)")
     check_cell.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
 
+    centroid_cell = commands.add_parser("centroid", help="compare the gate centroids of the matched inputs on the GDS")
+    centroid_cell.add_argument("cell", choices=sorted(CELLS))
+    centroid_cell.add_argument("--gds", help="layout to read (default build/gds/CELL.gds)")
+
     arguments = parser.parse_args(argv)
     if arguments.command == "tables":
         return tables_command(arguments)
+    if arguments.command == "centroid":
+        return centroid_command(arguments)
     record_path = arguments.record or f"designs/{arguments.cell}.json"
     try:
         record = load(record_path)
@@ -91,6 +97,29 @@ def tables_command(arguments):
         print(f"ddasizer: {error}", file=sys.stderr)
         return 1
     print(f"ddasizer: wrote {len(written)} tables in {arguments.out}")
+    return 0
+
+
+def centroid_command(arguments):
+    from . import centroid
+
+    path = arguments.gds or f"build/gds/{arguments.cell}.gds"
+    try:
+        centroids = centroid.gate_centroids(path)
+        rows = centroid.compare(centroids)
+    except centroid.CentroidError as error:
+        print(f"ddasizer: centroid: {error}", file=sys.stderr)
+        return 1
+    print(f"{'net':<6} {'x (um)':>10} {'y (um)':>10} {'gate (um2)':>11}")
+    for net in ("vpp", "vpn", "vnp", "vnn"):
+        x, y, area = centroids[net]
+        print(f"{net:<6} {x:>10.4f} {y:>10.4f} {area:>11.2f}")
+    for row in rows:
+        verdict = "ok" if row["pass"] else "MISS"
+        print(f"{row['pair']:<8} apart by {1000 * row['distance_um']:.1f} nm (at most {1000 * centroid.TOLERANCE_UM:.0f} nm)  {verdict}")
+    if not all(row["pass"] for row in rows):
+        print("ddasizer: centroid: matched inputs do not share a centroid", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -8,6 +8,7 @@ amr-dda-sizer sizes analog blocks for the IHP SG13G2 process with its 1.2 V core
 | `ddasizer layout dda` | `designs/dda.json` | `build/gds/dda.gds` |
 | `ddasizer tables` | ngspice, the kit's MOS models | `build/gmid/DEVICE_CORNER.npz` |
 | `ddasizer check dda` | `designs/dda.json`, `cells/dda.spice`, the tables | `build/check/dda.json` |
+| `ddasizer centroid dda` | `build/gds/dda.gds` | nothing (prints the gate centroids of the inputs) |
 
 A record that is missing, garbled, names an unknown device or kit, lacks a field or holds a size that is not positive stops either command with exit code 2 and a message that names the file and the field. Nothing is written then.
 
@@ -15,7 +16,7 @@ A record that is missing, garbled, names an unknown device or kit, lacks a field
 
 ```
 make        # installs the package in build/venv, writes the netlist and the layout, prints the ac figures at tt
-make test   # unit tests, the gm/ID tables and the prediction check, every netlist and layout from source, signoff run on every design, the pending list
+make test   # unit tests, the gm/ID tables and the prediction check, every netlist and layout from source, the centroid check, signoff run on every design, the pending list
 ```
 
 Both commands set up a fresh clone by themselves. They need Python 3.11 with `venv`, and the packages of `pyproject.toml` (numpy, scipy, klayout and pytest) come from PyPI. `.ci/run` installs what CI needs and calls `make test`.
@@ -46,7 +47,11 @@ Rows 1 and 4 of the quad hold m1 and m2, and rows 2 and 3 hold m3 and m4. Row 4 
 | ibias | Metal2, 0.2 um | bias current into the diode m11 |
 | vdd, vss | Metal2, 1 um | supplies |
 
-Every port has a pin shape (10/2) inside its spine and a text (10/25) on it. The kit's PCell library prints a warning that the Python package psutil is missing each time a PCell is drawn. The warning has no effect on the layout.
+Every port has a pin shape (10/2) inside its spine and a text (10/25) on it.
+
+`ddasizer centroid dda` reads the GDS alone. It extracts the wiring from GatPoly to Metal3 with KLayout, names each net by the port text on its spine, and takes the area-weighted centroid of the gates (GatPoly over Activ) on vpp, vpn, vnp and vnn. The pairs vpp and vpn, vnp and vnn, and vpp and vnp must lie within 50 nm of each other, and a missing or unreadable layout or an input net without gates fails. On the current layout all four centroids coincide, each over 96 um2 of gate.
+
+The kit's PCell library prints a warning that the Python package psutil is missing each time a PCell is drawn. The warning has no effect on the layout.
 
 ## Tables and model
 
@@ -113,11 +118,12 @@ The project is signed off by `signoff`, a command that the project needs on the 
 
 The specification files and the first pending list are copies of a locked set and are never edited. The pending list only loses rows as they are met, and every row says why it is open.
 
-Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project. The copy must then fail the command named in its `[[fault]]` entry.
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project. The copy must then fail the command named in its `[[fault]]` entry. The commands set `PYTHONPATH=src`, because the copy's virtual environment still points at the original sources.
 
 | fault | patch | caught by |
 |---|---|---|
 | beta_half | drops the factor of 2 from beta in eq. 3-10 and in the linear range | the model tests against ngspice (`tests/test_model.py`) |
+| centroid_break | the placer puts m1 and m2 in the order m1 m1 m2 m2 in rows 1 and 4 | `ddasizer centroid dda` on the rebuilt GDS |
 
 ## Folders
 
