@@ -11,7 +11,7 @@ from .model import Stage, dc_gain, offset_sigma as pelgrom_sigma, unity_crossing
 from .tables import PER_WIDTH, Table
 from .topology import CELLS
 
-# plan's prediction tolerances
+# prediction tolerances
 TOLERANCE = {"gain_db": ("dB", 3.0), "gbw_mhz": ("relative", 0.20), "pm_deg": ("deg", 8.0), "idd_ua": ("relative", 0.10), "vos_sigma_mv": ("relative", 0.25)}
 SAMPLES = 50
 # sigma(dVT) = A / sqrt(W L) of the kit's mismatch library, in V um

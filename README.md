@@ -124,6 +124,7 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 |---|---|---|
 | beta_half | drops the factor of 2 from beta in eq. 3-10 and in the linear range | the model tests against ngspice (`tests/test_model.py`) |
 | centroid_break | the placer puts m1 and m2 in the order m1 m1 m2 m2 in rows 1 and 4 | `ddasizer centroid dda` on the rebuilt GDS |
+| doubled_cc | the netlist writer draws Cc twice as long as the record | `ddasizer check dda` on the rebuilt netlist (GBW about 45 % low) |
 
 ## Folders
 
