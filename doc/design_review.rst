@@ -4,7 +4,7 @@ Design review
 Review of the plan
 ------------------
 
-The plan was reviewed once before any design work. Its twelve findings are listed below with the fix that the plan took and what in this project covers each one. A finding whose part is not built yet is open, with the part of the project that will cover it.
+The design review of the architecture made twelve findings before any design work. Each is listed below with the fix that the plan took and what in this project covers it. A finding whose part is not built yet is open, with the part of the project that will cover it.
 
 .. list-table::
    :header-rows: 1

@@ -1,13 +1,9 @@
-import json
-
 from ddasizer.cli import main
 
 
-def test_bad_record_exits_2_and_writes_nothing(tmp_path, capsys):
-    record = json.loads(open("designs/dda.json").read())
+def test_bad_record_exits_2_and_writes_nothing(tmp_path, capsys, record, record_file):
     record["devices"]["m5"]["w_um"] = -1
-    path = tmp_path / "dda.json"
-    path.write_text(json.dumps(record))
+    path = record_file(record)
     out = tmp_path / "dda.spice"
     assert main(["netlist", "dda", "--record", str(path), "--out", str(out)]) == 2
     assert "devices.m5.w_um" in capsys.readouterr().err
@@ -21,11 +17,9 @@ def test_layout_refuses_bad_record(tmp_path, capsys):
     assert not out.exists()
 
 
-def test_nokit_refused(tmp_path, capsys):
-    record = json.loads(open("designs/dda.json").read())
+def test_nokit_refused(tmp_path, capsys, record, record_file):
     record["kit"] = "nokit"
-    path = tmp_path / "dda.json"
-    path.write_text(json.dumps(record))
+    path = record_file(record)
     out = tmp_path / "dda.spice"
     assert main(["netlist", "dda", "--record", str(path), "--out", str(out)]) == 2
     assert "nokit" in capsys.readouterr().err

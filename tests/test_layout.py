@@ -119,12 +119,11 @@ def test_ports_labelled_inside_metal(gds):
         assert not (pins & db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))).is_empty()
 
 
-def test_quad_needs_fingers_in_fours(record, tmp_path, capsys):
+def test_quad_needs_fingers_in_fours(record, record_file, tmp_path, capsys):
     changed = json.loads(json.dumps(record))
     for name in ("m1", "m2", "m3", "m4"):
         changed["devices"][name]["ng"] = 6
-    path = tmp_path / "dda.json"
-    path.write_text(json.dumps(changed))
+    path = record_file(changed)
     out = tmp_path / "dda.gds"
     assert main(["layout", "dda", "--record", str(path), "--out", str(out)]) == 2
     assert "multiple of 4" in capsys.readouterr().err

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import sim
 from .model import Stage, dc_gain, offset_sigma as pelgrom_sigma, unity_crossing
-from .tables import PER_WIDTH, Table
+from .tables import PER_WIDTH, VGS, Table
 from .topology import CELLS
 
 # prediction tolerances
@@ -20,11 +20,14 @@ LOAD = 0.5e-12
 NODES = ("da", "db", "tp", "tn", "out", "nc", "vcas", "pb", "ibias", "fb")
 
 
+def transistors():
+    return [(name, device.model) for name, device in CELLS["dda"].devices.items() if device.model.startswith("sg13_lv_")]
+
+
 def deck(record, corner, netlist):
     rz, cc = record["devices"]["rz"], record["devices"]["cc"]
-    mos = [(name, device.model) for name, device in CELLS["dda"].devices.items() if device.model.startswith("sg13_lv_")]
+    mos = transistors()
     currents = "\n".join(f"let {name}_id = abs(@n.xdut.x{name}.n{model}[ids])" for name, model in mos)
-    saves = " ".join(f"v(xdut.{node})" if node not in ("out", "ibias", "fb") else f"v({node})" for node in NODES)
     lets = "\n".join(
         f"let {node}_v = v(xdut.{node})" if node not in ("out", "ibias", "fb") else f"let {node}_v = v({node})" for node in NODES
     )
@@ -116,7 +119,7 @@ def device(tables, record, cell, name, voltages, quantity, currents=None):
 
 
 def gate_for_current(table, size, current, vds, vsb):
-    low, high = 0.0, 1.32
+    low, high = VGS[0], VGS[-1]
     density = current / size["w_um"]
     if not table.look("id", size["l_um"], low, vds, vsb) <= density <= table.look("id", size["l_um"], high, vds, vsb):
         raise ValueError(f"{density:g} A/um is outside the table's current range")
@@ -181,7 +184,7 @@ def run(record, netlist, table_dir="build/gmid", runs_dir="build/check/runs", co
     for corner in corners or sim.corners():
         tables = {model: Table(Path(table_dir) / f"{model}_{corner.name}.npz") for model in ("sg13_lv_nmos", "sg13_lv_pmos")}
         log = sim.run(deck(record, corner, netlist), Path(runs_dir) / corner.name)
-        mos = [name for name, part in CELLS["dda"].devices.items() if part.model.startswith("sg13_lv_")]
+        mos = [name for name, _ in transistors()]
         names = [f"{node}_v" for node in NODES] + ["vdd_v", "idd_ua", "rz_ohm", "gbw_mhz", "pm_deg", "cc_f", "gain_db"] + [f"{name}_id" for name in mos]
         values = sim.figures(log, names)
         currents = {name: values[f"{name}_id"] for name in mos}

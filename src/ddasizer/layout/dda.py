@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from ..topology import CELLS
 from . import kit, rules
 from .placer import chain, dummy_row, quad_pattern, unit_row
-from .primitives import Canvas, LayoutError, Row, mos_row, place_via, ring, wire
+from .primitives import Canvas, LayoutError, Row, drop, mos_row, place_via, ring
 from .router import route
 
 TRACK_WIDTHS = {"vdd": 600, "vss": 600, "out": 400}
@@ -68,9 +68,7 @@ def ringed(block, kind, net):
 
     # tie the ring to its net where the net's lowest track crosses the right side
     y = min(track[1] for track in block.tracks if track[0] == net)
-    place_via(block.canvas, "via1", sides["right"], y)
-    place_via(block.canvas, "via2", sides["right"], y)
-    wire(block.canvas, "metal2", sides["right"], y, y)
+    drop(block.canvas, sides["right"], y, y)
     block.extents.append(sides["outer"])
     return block
 
@@ -111,9 +109,7 @@ def passives(record):
     block.extents.append((rz_box[0] + rz_x, rz_box[1] + rz_y, rz_box[2] + rz_x, rz_box[3] + rz_y))
     pad_x = rz_x + (rz_box[0] + rz_box[2]) // 2
     for net, pad_y in (("da", rz_y + rz_box[1] + 330), ("z", rz_y + rz_box[3] - 330)):
-        place_via(canvas, "via1", pad_x, pad_y)
-        place_via(canvas, "via2", pad_x, pad_y)
-        wire(canvas, "metal2", pad_x, pad_y, pad_y)
+        drop(canvas, pad_x, pad_y, pad_y)
         block.tracks.append((net, pad_y, rules.WIRE, pad_x))
     return block
 

@@ -88,6 +88,13 @@ def wire(canvas, layer, x, y1, y2, width=rules.WIRE):
     canvas.box(layer, x - width // 2, low, x + width // 2, high)
 
 
+def drop(canvas, x, y_metal1, y_metal3):
+    # Metal1 to Metal3 through a vertical Metal2 stub, Via1 and Via2 stacked where the two meet
+    place_via(canvas, "via1", x, y_metal1)
+    place_via(canvas, "via2", x, y_metal3)
+    wire(canvas, "metal2", x, y_metal1, y_metal3)
+
+
 def tap_strip(canvas, x1, x2, y_center, kind):
     half = rules.TAP // 2
     canvas.box("activ", x1, y_center - half, x2, y_center + half)
@@ -271,9 +278,7 @@ def mos_row(row, track_widths):
 
     def connect(x, y_from, net):
         track = tracks[net]
-        place_via(canvas, "via1", x, y_from)
-        place_via(canvas, "via2", x, track["y"])
-        wire(canvas, "metal2", x, y_from, track["y"])
+        drop(canvas, x, y_from, track["y"])
         track["x"] = x if track["x"] is None else min(track["x"], x)
 
     edge = rules.VIA // 2 + rules.M1_ENDCAP

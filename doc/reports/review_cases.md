@@ -1,6 +1,6 @@
 # Second review: short runs
 
-These runs check three cases of the second review of the plan against the DDA of `designs/dda.json` on its schematic, as the record stood before the changes of the report DDA attempts (the hand-written second cut). The benches are in `benches/study/` and the configuration is `signoff/study.toml`. The BOR, the integrator and the trim are not built yet, so their cases were not simulated.
+These runs check three cases of the second review of the plan against the DDA of `designs/dda.json` on its schematic, as the record stood before the changes of the report DDA attempts, when it held the second cut of the architecture. The benches are in `benches/study/` and the configuration is `signoff/study.toml`. The BOR, the integrator and the trim are not built yet, so their cases were not simulated.
 
 ## Skewed transistors at 1.08 V (case 5)
 
