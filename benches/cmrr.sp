@@ -1,8 +1,10 @@
 dda common-mode rejection of each port, of both ports and of the two ports in opposition
 * each input sits on its own ac source; vnp reaches its source through cfb, which
-* also closes the loop at dc through lfb, so out sits at vref plus the offset
+* also closes the loop at dc through lfb, so out sits at vref plus the offset;
+* dcm moves the common mode of all four inputs off VDD/2
 vdd vdd 0 {vdd}
-vref vref 0 {vdd/2}
+.param dcm=0
+vref vref 0 {vdd/2+dcm}
 ib vdd ibias dc 10u
 vpp vpp vref dc 0 ac 0
 vpn vpn vref dc 0 ac 0

@@ -1,3 +1,4 @@
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -63,3 +64,17 @@ def test_dropped_print_is_found():
     text = Path("benches/cmrr.sp").read_text().replace("print cmrr_d_db\n", "")
     assert missing(text, ["cmrr_d_db", "cmrr_c_db"]) == ["cmrr_d_db"]
     assert missing("", ["gain_db"]) == ["gain_db"]
+
+
+def test_closed_follower_at_the_crossover_matches_the_phase_margin(tmp_path):
+    # at the crossover |t| = 1, so |1 + t| = 2 sin(pm / 2) and the follower's gain there is 1 / (2 sin(pm / 2))
+    from ddasizer import sim
+
+    # ff_cold, where the phase margin row binds
+    corner = next(corner for corner in sim.corners() if corner.name == "ff_cold")
+    loop = sim.figures(sim.run(sim.bench_deck("benches/ac.sp", corner, "cells/dda.spice"), tmp_path / "ac"), ["gbw_vnp_mhz", "pm_vnp_deg"])
+    crossover = loop["gbw_vnp_mhz"] * 1e6
+    measure = [f"meas ac closed_db find vdb(out) at={crossover:.6g}", "print closed_db"]
+    closed = sim.figures(sim.run(sim.bench_deck("tests/cases/follower.sp", corner, "cells/dda.spice", measure), tmp_path / "follower"), ["closed_db"])
+    expected = -20 * math.log10(2 * math.sin(math.radians(loop["pm_vnp_deg"] / 2)))
+    assert closed["closed_db"] == pytest.approx(expected, abs=0.3)

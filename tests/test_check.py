@@ -1,4 +1,6 @@
 import json
+import re
+import sys
 from pathlib import Path
 
 import pytest
@@ -11,14 +13,20 @@ from ddasizer.tables import Table
 @pytest.mark.parametrize(
     "figure, predicted, simulated, good",
     [
-        ("gbw_mhz", 119.9, 100.0, True),
-        ("gbw_mhz", 120.1, 100.0, False),
-        ("gbw_mhz", 80.1, 100.0, True),
-        ("gbw_mhz", 79.9, 100.0, False),
-        ("pm_deg", 67.9, 60.0, True),
-        ("pm_deg", 52.0 - 0.1, 60.0, False),
-        ("gain_db", 52.9, 50.0, True),
-        ("gain_db", 53.1, 50.0, False),
+        ("gbw_vnp_mhz", 119.9, 100.0, True),
+        ("gbw_vnp_mhz", 120.1, 100.0, False),
+        ("gbw_vnp_mhz", 80.1, 100.0, True),
+        ("gbw_vnp_mhz", 79.9, 100.0, False),
+        ("gbw_vpn_mhz", 120.1, 100.0, False),
+        ("gbw_vpn_mhz", 80.1, 100.0, True),
+        ("pm_vnp_deg", 67.9, 60.0, True),
+        ("pm_vnp_deg", 52.0 - 0.1, 60.0, False),
+        ("pm_vpn_deg", 68.1, 60.0, False),
+        ("pm_vpn_deg", 52.1, 60.0, True),
+        ("gain_vnp_db", 52.9, 50.0, True),
+        ("gain_vnp_db", 53.1, 50.0, False),
+        ("gain_vpn_db", 46.9, 50.0, False),
+        ("gain_vpn_db", 47.1, 50.0, True),
         ("idd_ua", 110.1, 100.0, False),
         ("idd_ua", 90.1, 100.0, True),
         ("vos_sigma_mv", 1.26, 1.0, False),
@@ -69,5 +77,116 @@ def test_prediction_at_tt_with_the_small_tables(tmp_path):
     record = json.loads(Path("designs/dda.json").read_text())
     tt = [corner for corner in sim.corners() if corner.name == "tt"]
     rows = check.run(record, "cells/dda.spice", table_dir="tests/cases/gmid", runs_dir=tmp_path, corners=tt, samples=20)
-    assert {row["figure"] for row in rows} == set(check.TOLERANCE)
+    loops = {f"{figure}_{loop}_{unit}" for loop in ("vnp", "vpn") for figure, unit in (("gain", "db"), ("gbw", "mhz"), ("pm", "deg"))}
+    assert [row["figure"] for row in rows] == list(check.TOLERANCE)
+    assert set(check.TOLERANCE) == loops | {"idd_ua", "vos_sigma_mv"}
     assert all(row["pass"] for row in rows), rows
+
+
+def rows_of(errors):
+    return [{"corner": corner, "figure": "pm_vnp_deg", "predicted": 60 + error, "simulated": 60.0, "error": abs(error), "tolerance": ("deg", 8.0), "pass": True} for corner, error in errors]
+
+
+@pytest.mark.parametrize("errors", [[("tt", -1.0), ("ff_cold", -2.0)], [("ff_cold", -2.0), ("tt", -1.0)]])
+def test_largest_error_in_both_orders(errors):
+    row = check.worst(rows_of(errors))["pm_vnp_deg"]
+    assert (row["corner"], row["error"]) == ("ff_cold", 2.0)
+
+
+def test_summary_names_the_corner_and_the_side(capsys):
+    check.report(rows_of([("tt", 1.5), ("ss_hot", -2.5)]), sys.stdout)
+    assert re.search(r"^pm_vnp_deg\s+2\.50 deg\s+ss_hot\s+low$", capsys.readouterr().out, re.M)
+
+
+def bench(tmp_path, text, name="bench.sp"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_bench_deck_takes_the_corner_netlist_and_lines():
+    tt = next(corner for corner in sim.corners() if corner.name == "tt")
+    text = sim.bench_deck("benches/op.sp", tt, "cells/dda.spice", ["print vdd_v"], elements=["vx x 0 0"])
+    lines = text.splitlines()
+    assert lines[0] == Path("benches/op.sp").read_text().splitlines()[0]
+    assert lines[1:7] == sim.header(tt).splitlines() + [f".include {Path('cells/dda.spice').resolve()}"]
+    control = lines.index(".control")
+    assert lines[control - 1] == "vx x 0 0"
+    assert lines[control + 1] == "set num_threads=1"
+    assert lines[lines.index(".endc") - 1] == "print vdd_v"
+    assert text.count("xdut ") == 1
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("* no title\nvdd vdd 0 1\n.control\nop\n.endc\n.end\n", "title"),
+        ("no control block\nvdd vdd 0 1\n.end\n", "one .control block"),
+        ("two control blocks\n.control\nop\n.endc\n.control\nop\n.endc\n.end\n", "one .control block"),
+        ("reversed\n.endc\n.control\n.end\n", "one .control block"),
+    ],
+)
+def test_garbled_bench_fails(tmp_path, text, message):
+    tt = sim.corners()[0]
+    with pytest.raises(sim.SimulationError, match=message):
+        sim.bench_deck(bench(tmp_path, text), tt, "cells/dda.spice")
+
+
+def test_missing_bench_or_netlist_fails(tmp_path):
+    tt = sim.corners()[0]
+    with pytest.raises(sim.SimulationError, match="no such bench"):
+        sim.bench_deck(tmp_path / "absent.sp", tt, "cells/dda.spice")
+    with pytest.raises(sim.SimulationError, match="no such netlist"):
+        sim.bench_deck("benches/op.sp", tt, tmp_path / "absent.spice")
+    with pytest.raises(sim.SimulationError, match="no such bench"):
+        check.loop_loads(tmp_path / "absent.sp")
+
+
+@pytest.mark.parametrize("text, number", [("0.5p", 0.5e-12), ("10u", 10e-6), ("2meg", 2e6), ("1e-12", 1e-12), ("3.3pF", 3.3e-12), ("-1.5k", -1500.0)])
+def test_spice_values(text, number):
+    assert sim.value(text) == pytest.approx(number)
+
+
+@pytest.mark.parametrize("text", ["big", "{cl}", "1..2p", ""])
+def test_garbled_spice_value_fails(text):
+    with pytest.raises(sim.SimulationError, match="not a number"):
+        sim.value(text)
+
+
+def test_loads_of_the_ac_bench_are_read():
+    assert check.loop_loads("benches/ac.sp") == pytest.approx({"vnp": 0.5e-12, "vpn": 0.5e-12})
+
+
+AC = Path("benches/ac.sp").read_text()
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (AC.replace("xp vref fbp vref vref outp", "xp vref vref vref vref outp"), "no single input is fed back"),
+        (AC.replace("xp vref fbp vref vref outp", "xp vref vref fbp vref outp"), "two followers through vnp"),
+        ("\n".join(line for line in AC.splitlines() if not line.startswith("xp ")), "followers through vnp, where"),
+        (AC.replace("cln outn 0 0.5p", "cln outn 0 half"), "not a number"),
+        (AC.replace("xn vref vref fbn vref outn ibiasn vdd 0 dda", "xn vref vref fbn vref outn ibiasn vdd dda"), "7 nets for the 8 ports"),
+    ],
+)
+def test_garbled_ac_bench_fails(tmp_path, text, message):
+    with pytest.raises(sim.SimulationError, match=message):
+        check.loop_loads(bench(tmp_path, text))
+
+
+def test_op_bench_needs_one_follower(tmp_path, record):
+    tt = sim.corners()[0]
+    text = Path("benches/op.sp").read_text().replace("xdut vref vref out vref out", "xdut vref vref vref vref out")
+    with pytest.raises(sim.SimulationError, match="no single input is fed back"):
+        check.deck(record, tt, "cells/dda.spice", bench(tmp_path, text))
+    text = Path("benches/op.sp").read_text().replace("xdut ", "* xdut ")
+    with pytest.raises(sim.SimulationError, match="0 instances of dda"):
+        check.deck(record, tt, "cells/dda.spice", bench(tmp_path, text))
+
+
+def test_missing_bench_stops_the_check(tmp_path, capsys):
+    for name in ("op.sp", "offset.sp"):
+        (tmp_path / name).write_text(Path("benches", name).read_text())
+    assert main(["check", "dda", "--benches", str(tmp_path)]) == 1
+    assert "ac.sp: no such bench" in capsys.readouterr().err

@@ -128,3 +128,39 @@ def test_quad_needs_fingers_in_fours(record, record_file, tmp_path, capsys):
     assert main(["layout", "dda", "--record", str(path), "--out", str(out)]) == 2
     assert "multiple of 4" in capsys.readouterr().err
     assert not out.exists()
+
+
+
+@pytest.mark.parametrize("length, good", [(0.375, False), (0.38, True)])
+def test_gate_length_keeps_the_finger_centre_on_grid(length, good):
+    from ddasizer.layout.placer import gate_length
+
+    if good:
+        assert gate_length({"l_um": length}, "m7") == 380
+    else:
+        with pytest.raises(LayoutError, match="not a multiple of 10 nm"):
+            gate_length({"l_um": length}, "m7")
+
+def row_of(width_nm, nets):
+    from ddasizer.layout.primitives import Row, Segment, mos_row
+
+    gates = nets[1::2]
+    strips = [nets[0]] + [nets[0]] * len(gates)
+    return mos_row(Row([Segment(500, width_nm, gates, strips, ["m"] * len(gates))], "n"), {}).tracks
+
+
+def test_tracks_spread_over_a_tall_row():
+    # five 200 nm tracks in a 6 um row: 6000 - 2 x 100 - 5 x 200 = 4800 nm of room, gaps of 1200 nm
+    tracks = row_of(6000, ["s", "a", "s", "b", "s", "c", "s", "d"])
+    ys = sorted(track["y"] for track in tracks.values())
+    assert len(ys) == 5
+    assert [high - low for low, high in zip(ys, ys[1:])] == [1400] * 4
+    assert ys[0] == 200 and ys[-1] == 5800
+
+
+def test_tracks_of_a_short_row_keep_the_wire_space():
+    from ddasizer.layout import rules
+
+    tracks = row_of(1000, ["s", "a", "s", "b", "s", "c", "s", "d"])
+    ys = sorted(track["y"] for track in tracks.values())
+    assert [high - low for low, high in zip(ys, ys[1:])] == [rules.WIRE + rules.WIRE_SPACE] * 4

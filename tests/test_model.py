@@ -44,7 +44,7 @@ def test_single_pole_stage_crosses_at_gm_over_cc():
 
 
 def test_first_stage_gain_never_above_its_bound():
-    # input and mirror devices at the tt operating point of the current record, from the small tables
+    # input and mirror devices at the tt operating point of the record of commit 940c525, from the small tables
     nmos, pmos = (Table(f"tests/cases/gmid/{model_name}_tt.npz") for model_name in ("sg13_lv_nmos", "sg13_lv_pmos"))
     gm1, gds1 = (48 * nmos.look(name, 2, 0.273, 0.356, 0.327) for name in ("gm", "gds"))
     gm7, gds8 = 15 * pmos.look("gm", 0.5, 0.501, 0.501), 15 * pmos.look("gds", 0.5, 0.501, 0.518)
@@ -140,3 +140,85 @@ def test_linear_range_against_pair_sweep(tmp_path):
     simulated = abs(di[np.argmin(np.abs(dv - edge / 2))])
     assert model.pair_current(half, ic, beta) == pytest.approx(simulated, rel=0.15)
     assert model.pair_current(2 * edge, ic, beta) == ic
+
+
+def two_stage_loop(c_forward=0.0):
+    # fb drives an inverting 1 mS stage into 100 kOhm || 1 pF, then a 10 mS stage into 100 Ohm || 1 pF on out
+    network = model.Network(["fb", "a", "out"])
+    network.transconductance("a", "vss", "fb", "vss", 1e-3)
+    network.conductance("a", "vss", 1e-5)
+    network.capacitance("a", "vss", 1e-12)
+    network.transconductance("vss", "out", "a", "vss", 10e-3)
+    network.conductance("out", "vss", 1e-2)
+    network.capacitance("out", "vss", 1e-12)
+    network.capacitance("fb", "vss", c_forward)
+    return network
+
+
+def test_two_pole_loop_by_hand():
+    # T = 100 / (1 + s / 1e7) * 1 / (1 + s / 1e10): |T| = 1 where (1 + w^2 / 1e14)(1 + w^2 / 1e20) = 1e4,
+    # which is w^2 = 9.9005e17, so w = 9.9501e8 rad/s (158.36 MHz), and PM = 180 - 89.424 - 5.682 = 84.894 deg
+    gain, unity, margin = model.loop_figures(lambda f: model.tian_loop_gain(two_stage_loop(), f, "fb", "out"))
+    assert gain == pytest.approx(40.0, abs=1e-3)
+    assert unity == pytest.approx(158.36e6, rel=1e-3)
+    assert margin == pytest.approx(84.894, abs=0.01)
+
+
+def test_probe_sees_the_load_of_the_input():
+    # 1 pF on fb loads out as much as 1 pF more on out, which moves the output pole to 5e9 rad/s;
+    # (1 + w^2 / 1e14)(1 + w^2 / 2.5e19) = 1e4 gives w = 9.8121e8 rad/s and PM = 180 - 89.416 - 11.103 deg
+    loaded = model.loop_figures(lambda f: model.tian_loop_gain(two_stage_loop(c_forward=1e-12), f, "fb", "out"))
+    network = two_stage_loop()
+    network.capacitance("out", "vss", 1e-12)
+    moved = model.loop_figures(lambda f: model.tian_loop_gain(network, f, "fb", "out"))
+    assert loaded == pytest.approx(moved, rel=1e-6)
+    assert loaded[1] == pytest.approx(9.8121e8 / (2 * math.pi), rel=1e-4)
+    assert loaded[2] == pytest.approx(79.481, abs=0.01)
+
+
+def test_tian_probe_reads_a_single_pole_loop():
+    network = model.Network(["fb", "out"])
+    network.transconductance("out", "vss", "fb", "vss", 1e-3)
+    network.conductance("out", "vss", 1e-5)
+    network.capacitance("out", "vss", 1e-12)
+    for frequency in (0.0, 1e6, 1e8):
+        exact = 100 / (1 + 2j * math.pi * frequency * 1e-7)
+        assert model.tian_loop_gain(network, frequency, "fb", "out") == pytest.approx(exact, rel=1e-9)
+    # a loop with positive feedback reads a negative gain, 180 deg from the one above
+    network.transconductance("out", "vss", "fb", "vss", -2e-3)
+    assert model.tian_loop_gain(network, 0.0, "fb", "out") == pytest.approx(-100, rel=1e-9)
+
+
+def test_transistor_stamp_by_hand():
+    values = dict(gm=1e-3, gmb=2e-4, gds=1e-5, cgg=300e-15, cgs=220e-15, cgd=20e-15, cdd=50e-15, cdg=90e-15)
+    network = model.Network(["d", "g", "s", "b"])
+    model.mos(network, ("d", "g", "s", "b"), **values)
+    # rows and columns d, g, s, b; gate: cgs and cgd plus the source overlap, cgd, cgg - cgs to the body
+    g = [[1e-5, 1e-3, -1e-3 - 2e-4 - 1e-5, 2e-4], [0, 0, 0, 0], [-1e-5, -1e-3, 1e-3 + 2e-4 + 1e-5, -2e-4], [0, 0, 0, 0]]
+    c = [
+        [50e-15, -110e-15, 90e-15, -30e-15],
+        [-20e-15, 340e-15, -240e-15, -80e-15],
+        [0, -150e-15, 150e-15, 0],
+        [-30e-15, -80e-15, 0, 110e-15],
+    ]
+    assert network.g == pytest.approx(np.array(g), abs=1e-12)
+    assert network.c == pytest.approx(np.array(c), abs=1e-20)
+    # the currents into the four pins add up to zero, and a common step moves none
+    assert np.abs(network.c.sum(axis=0)).max() < 1e-20 and np.abs(network.c.sum(axis=1)).max() < 1e-20
+    assert np.abs(network.g.sum(axis=0)).max() < 1e-12 and np.abs(network.g.sum(axis=1)).max() < 1e-12
+
+
+def test_crossing_refuses_a_loop_without_one():
+    with pytest.raises(ValueError, match="below 1"):
+        model.loop_figures(lambda f: 0.5 / (1 + 1j * f / 1e3))
+    with pytest.raises(ValueError, match="does not fall through 1"):
+        model.loop_figures(lambda f: 1e3 / (1 + 1j * f / 1e12))
+    with pytest.raises(ValueError, match="not finite"):
+        model.loop_figures(lambda f: complex("nan"))
+
+
+def test_follower_closes_only_through_an_input(record):
+    from ddasizer.topology import CELLS
+
+    with pytest.raises(ValueError, match="not an input"):
+        model.follower(CELLS["dda"], {}, {}, {}, 0.5e-12, "out")

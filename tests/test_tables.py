@@ -23,14 +23,14 @@ def tt():
 
 def test_grid_point_is_returned_exactly(nmos):
     with np.load(CASES / "sg13_lv_nmos_tt.npz") as data:
-        stored = data["gm"][1, 0, 7, 60]
+        stored = data["gm"][2, 0, 7, 60]
     assert nmos.look("gm", 2, 0.6, 0.3, 0) == pytest.approx(stored, rel=1e-6)
 
 
 @pytest.mark.parametrize(
     "inside, outside",
     [
-        ({"length": 0.5}, {"length": 0.49}),
+        ({"length": 0.35}, {"length": 0.34}),
         ({"length": 10}, {"length": 10.1}),
         ({"vgs": 0.0}, {"vgs": -0.005}),
         ({"vgs": 1.32}, {"vgs": 1.325}),

@@ -1,5 +1,4 @@
 import json
-import math
 import os
 import statistics
 import tempfile
@@ -7,90 +6,111 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import sim
-from .model import Stage, dc_gain, offset_sigma as pelgrom_sigma, unity_crossing
+from .model import follower, follower_figures, offset_sigma as pelgrom_sigma
+from .model.loop import INPUTS
 from .tables import PER_WIDTH, VGS, Table
 from .topology import CELLS
 
 # prediction tolerances
-TOLERANCE = {"gain_db": ("dB", 3.0), "gbw_mhz": ("relative", 0.20), "pm_deg": ("deg", 8.0), "idd_ua": ("relative", 0.10), "vos_sigma_mv": ("relative", 0.25)}
+TOLERANCE = {
+    "gain_vnp_db": ("dB", 3.0),
+    "gbw_vnp_mhz": ("relative", 0.20),
+    "pm_vnp_deg": ("deg", 8.0),
+    "gain_vpn_db": ("dB", 3.0),
+    "gbw_vpn_mhz": ("relative", 0.20),
+    "pm_vpn_deg": ("deg", 8.0),
+    "idd_ua": ("relative", 0.10),
+    "vos_sigma_mv": ("relative", 0.25),
+}
+LOOPS = ("vnp", "vpn")
 SAMPLES = 50
 # sigma(dVT) = A / sqrt(W L) of the kit's mismatch library, in V um
 PELGROM = {"sg13_lv_nmos": 3.9e-3, "sg13_lv_pmos": 2.2e-3}
-LOAD = 0.5e-12
-NODES = ("da", "db", "tp", "tn", "out", "nc", "vcas", "pb", "ibias", "fb")
+SMALL_SIGNAL = ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "cdg")
+CELL = CELLS["dda"]
+# every node of the cell, and fb for the input that the op bench feeds back to
+NODES = tuple(dict.fromkeys(pin for device in CELL.devices.values() for pin in device.pins if pin != "vss")) + ("fb",)
+# the passives are measured apart from the netlist at 0.1 V and 1 MHz
+PROBE_V, PROBE_HZ = 0.1, 1e6
 
 
 def transistors():
-    return [(name, device.model) for name, device in CELLS["dda"].devices.items() if device.model.startswith("sg13_lv_")]
+    return [(name, device.model) for name, device in CELL.devices.items() if device.model.startswith("sg13_lv_")]
 
 
-def deck(record, corner, netlist):
-    rz, cc = record["devices"]["rz"], record["devices"]["cc"]
+def passives(model):
+    return [name for name, device in CELL.devices.items() if device.model == model]
+
+
+def read_bench(path):
+    path = Path(path)
+    if not path.is_file():
+        raise sim.SimulationError(f"{path}: no such bench")
+    return path.read_text()
+
+
+def fed_back(name, ports):
+    """The input that a follower feeds back to, the one whose net differs from the other three."""
+    nets = [ports[port] for port in INPUTS]
+    odd = [port for port in INPUTS if nets.count(ports[port]) == 1]
+    if len(odd) != 1 or len(set(nets)) != 2:
+        raise sim.SimulationError(f"{name}: no single input is fed back ({' '.join(nets)})")
+    return odd[0]
+
+
+def loop_loads(path):
+    """Capacitance on out of each follower of the ac bench, by the input it feeds back to."""
+    text = read_bench(path)
+    loads = {}
+    for name, ports in sim.instances(text, CELL):
+        loop = fed_back(name, ports)
+        if loop in loads:
+            raise sim.SimulationError(f"{path}: two followers through {loop}")
+        loads[loop] = sim.capacitance_to_ground(text, ports["out"])
+    if sorted(loads) != sorted(LOOPS):
+        raise sim.SimulationError(f"{path}: followers through {' '.join(sorted(loads)) or 'no input'}, where {' '.join(LOOPS)} are checked")
+    return loads
+
+
+def deck(record, corner, netlist, bench="benches/op.sp"):
+    """The op bench with the node voltages and device currents printed, and the record's passives measured beside it."""
+    found = sim.instances(read_bench(bench), CELL)
+    if len(found) != 1:
+        raise sim.SimulationError(f"{bench}: {len(found)} instances of {CELL.name}, where the operating point needs one")
+    name, ports = found[0]
+    feedback = fed_back(name, ports)
+
+    def voltage(node):
+        node = feedback if node == "fb" else node
+        if node not in ports:
+            return f"v({name}.{node})"
+        return "0" if ports[node] == "0" else f"v({ports[node]})"
+
     mos = transistors()
-    currents = "\n".join(f"let {name}_id = abs(@n.xdut.x{name}.n{model}[ids])" for name, model in mos)
-    lets = "\n".join(
-        f"let {node}_v = v(xdut.{node})" if node not in ("out", "ibias", "fb") else f"let {node}_v = v({node})" for node in NODES
-    )
-    return f"""dda operating point, passives and open-loop response for the prediction check
-{sim.header(corner)}.include {Path(netlist).resolve()}
-vdd vdd 0 {{vdd}}
-vref vref 0 {{vdd/2}}
-ib vdd ibias dc 10u
-vin vpp vref dc 0 ac 1
-xdut vpp vref fb vref out ibias vdd 0 dda
-lfb out fb 1e6
-cfb fb vref 1
-cl out 0 {LOAD:g}
-vr rtop 0 dc 0.1
-xrz rtop 0 0 rppd w={rz['w_um']:g}u l={rz['l_um']:g}u b=0
-vc ctop 0 dc 0 ac 1
-xcc ctop 0 cap_cmim w={cc['w_um']:g}u l={cc['l_um']:g}u
-.control
-set num_threads=1
-op
-{lets}
-let vdd_v = v(vdd)
-let idd_ua = -i(vdd)*1e6
-let rz_ohm = 0.1/abs(i(vr))
-{currents}
-print {' '.join(f'{node}_v' for node in NODES)} vdd_v idd_ua rz_ohm
-print {' '.join(f'{name}_id' for name, _ in mos)}
-ac dec 40 1 1e10
-let phase_deg = 180/pi*cph(v(out))
-meas ac gain_db find vdb(out) at=10
-meas ac unity_hz when vdb(out)=0 fall=1
-meas ac phase_at_unity find phase_deg when vdb(out)=0 fall=1
-let cc_im = imag(i(vc))
-meas ac cc_current find cc_im at=1e6
-let gbw_mhz = unity_hz/1e6
-let pm_deg = 180 + phase_at_unity
-let cc_f = abs(cc_current)/(2*pi*1e6)
-print gbw_mhz pm_deg cc_f
-.endc
-.end
-"""
+    elements = []
+    for device in passives("rppd"):
+        size = record["devices"][device]
+        shape = f"rppd w={size['w_um']:g}u l={size['l_um']:g}u b=0"
+        elements += [f"v{device}dc {device}dc 0 dc {PROBE_V:g}", f"x{device}dc {device}dc 0 0 {shape}", f"v{device}ac {device}ac 0 dc 0 ac 1", f"x{device}ac {device}ac {device}ac 0 {shape}"]
+    for device in passives("cap_cmim"):
+        size = record["devices"][device]
+        elements += [f"v{device}ac {device}ac 0 dc 0 ac 1", f"x{device}ac {device}ac 0 cap_cmim w={size['w_um']:g}u l={size['l_um']:g}u"]
+    lines = [f"let {node}_v = {voltage(node)}" for node in NODES]
+    lines += [f"let {device}_id = abs(@n.{name}.x{device}.n{model}[ids])" for device, model in mos]
+    lines += [f"let {device}_ohm = {PROBE_V:g}/abs(i(v{device}dc))" for device in passives("rppd")]
+    lines += ["print " + " ".join(f"{node}_v" for node in NODES), "print " + " ".join(f"{device}_id" for device, _ in mos)]
+    lines += ["print " + " ".join(f"{device}_ohm" for device in passives("rppd"))]
+    lines += [f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}"]
+    lines += [f"let {device}_f = abs(imag(i(v{device}ac)))/(2*pi*{PROBE_HZ:g})" for device in passives("cap_cmim")]
+    lines += [f"let {device}_body_f = abs(imag(i(v{device}ac)))/(2*pi*{PROBE_HZ:g})" for device in passives("rppd")]
+    lines += ["print " + " ".join([f"{device}_f" for device in passives("cap_cmim")] + [f"{device}_body_f" for device in passives("rppd")])]
+    return sim.bench_deck(bench, corner, netlist, lines, elements=elements)
 
 
-def offset_deck(corner, netlist, seed):
-    return f"""dda follower through vnp, one mismatch sample
-{sim.header(corner, mismatch=True, seed=seed)}.include {Path(netlist).resolve()}
-vdd vdd 0 {{vdd}}
-vref vref 0 {{vdd/2}}
-ib vdd ibias dc 10u
-xdut vref vref out vref out ibias vdd 0 dda
-.control
-set num_threads=1
-op
-let vos_mv = 1e3*(v(out) - v(vref))
-print vos_mv
-.endc
-.end
-"""
-
-
-def offset_sigma(corner, netlist, runs_dir, samples=SAMPLES, workers=2):
+def offset_sigma(corner, netlist, runs_dir, samples=SAMPLES, workers=2, bench="benches/offset.sp"):
     def one(seed):
-        log = sim.run(offset_deck(corner, netlist, seed), Path(runs_dir) / f"{corner.name}_offset" / str(seed))
+        text = sim.bench_deck(bench, corner, netlist, mismatch=True, seed=seed)
+        log = sim.run(text, Path(runs_dir) / corner.name / "offset" / str(seed))
         return sim.figures(log, ["vos_mv"])["vos_mv"]
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -107,14 +127,10 @@ def terminals(cell, name, voltages):
     return gate - source, drain - source, source - body
 
 
-def device(tables, record, cell, name, voltages, quantity, currents=None):
-    """A quantity of one device from the tables; with currents, at the simulated current density (gm/ID style)."""
+def device(tables, record, cell, name, voltages, quantity):
     size = record["devices"][name]
     table = tables[cell.devices[name].model]
-    vgs, vds, vsb = terminals(cell, name, voltages)
-    if currents is not None and quantity != "id":
-        vgs = gate_for_current(table, size, currents[name], vds, vsb)
-    value = table.look(quantity, size["l_um"], vgs, vds, vsb)
+    value = table.look(quantity, size["l_um"], *terminals(cell, name, voltages))
     return value * size["w_um"] if quantity in PER_WIDTH else value
 
 
@@ -132,42 +148,36 @@ def gate_for_current(table, size, current, vds, vsb):
     return (low + high) / 2
 
 
-def predict(record, tables, voltages, currents, cc, rz):
-    cell = CELLS["dda"]
+def small_signal(tables, record, name, voltages, current):
+    """gm, gmb, gds and the capacitances of one device in SI units, looked up at its simulated current density."""
+    size = record["devices"][name]
+    table = tables[CELL.devices[name].model]
+    _, vds, vsb = terminals(CELL, name, voltages)
+    vgs = gate_for_current(table, size, current, vds, vsb)
+    return {quantity: table.look(quantity, size["l_um"], vgs, vds, vsb) * (size["w_um"] if quantity in PER_WIDTH else 1.0) for quantity in SMALL_SIGNAL}
 
-    def q(name, quantity):
-        return device(tables, record, cell, name, voltages, quantity, currents)
 
-    # cascoded sink seen from the output
-    sink = q("m12", "gds") * q("m10", "gds") / (q("m12", "gm") + q("m12", "gmb"))
-    stage = Stage(
-        gm1=q("m1", "gm"),
-        cdg1=q("m1", "cdg"),
-        g1=q("m1", "gds") + q("m4", "gds") + q("m8", "gds"),
-        c1=q("m9", "cgg") - q("m9", "cgd") + q("m1", "cdd") + q("m4", "cdd") + q("m8", "cdd"),
-        gm7=q("m7", "gm"),
-        gdb=q("m7", "gm") + q("m7", "gds") + q("m2", "gds") + q("m3", "gds"),
-        cdb=q("m7", "cgg") + q("m8", "cgg") + q("m7", "cdd") + q("m2", "cdd") + q("m3", "cdd"),
-        gm9=q("m9", "gm"),
-        cdg9=q("m9", "cdg"),
-        g2=q("m9", "gds") + sink,
-        c2=LOAD + q("m9", "cdd") + q("m12", "cdd"),
-        cgd9=q("m9", "cgd"),
-        cc=cc,
-        rz=rz,
-    )
-    unity, margin = unity_crossing(stage)
+def predict(record, tables, voltages, currents, values, loads):
+    mos = {name: small_signal(tables, record, name, voltages, currents[name]) for name, _ in transistors()}
+    capacitors = {name: values[f"{name}_f"] for name in passives("cap_cmim")}
+    resistors = {name: (values[f"{name}_ohm"], values[f"{name}_body_f"]) for name in passives("rppd")}
+    predicted = {}
+    for loop in LOOPS:
+        network = follower(CELL, mos, capacitors, resistors, loads[loop], loop)
+        gain, unity, margin = follower_figures(network, loop)
+        predicted.update({f"gain_{loop}_db": gain, f"gbw_{loop}_mhz": unity / 1e6, f"pm_{loop}_deg": margin})
 
     # Pelgrom budget of the four inputs and the mirror, with gm/ID at the simulated currents
     def pelgrom(name):
         size = record["devices"][name]
-        return (PELGROM[cell.devices[name].model], size["w_um"], size["l_um"])
+        return (PELGROM[CELL.devices[name].model], size["w_um"], size["l_um"])
 
-    ratio = {name: q(name, "gm") / currents[name] for name in ("m1", "m7")}
-    sigma = pelgrom_sigma(pelgrom("m1"), pelgrom("m7"), ratio["m1"], ratio["m7"])
+    ratio = {name: mos[name]["gm"] / currents[name] for name in ("m1", "m7")}
+    predicted["vos_sigma_mv"] = 1e3 * pelgrom_sigma(pelgrom("m1"), pelgrom("m7"), ratio["m1"], ratio["m7"])
     # the supply current is predicted from the node voltages alone
-    supply = sum(device(tables, record, cell, name, voltages, "id") for name in ("m7", "m8", "m9", "m14", "m15")) + record["bias"]["ibias_ua"] * 1e-6
-    return {"gain_db": 20 * math.log10(dc_gain(stage)), "gbw_mhz": unity / 1e6, "pm_deg": margin, "idd_ua": supply * 1e6, "vos_sigma_mv": sigma * 1e3}
+    supply = sum(device(tables, record, CELL, name, voltages, "id") for name in ("m7", "m8", "m9", "m14", "m15")) + record["bias"]["ibias_ua"] * 1e-6
+    predicted["idd_ua"] = supply * 1e6
+    return predicted
 
 
 def compare(figure, predicted, simulated):
@@ -179,19 +189,23 @@ def compare(figure, predicted, simulated):
     return error, error <= limit
 
 
-def run(record, netlist, table_dir="build/gmid", runs_dir="build/check/runs", corners=None, samples=SAMPLES):
+def run(record, netlist, table_dir="build/gmid", runs_dir="build/check/runs", corners=None, samples=SAMPLES, benches="benches"):
+    benches = Path(benches)
+    loads = loop_loads(benches / "ac.sp")
+    mos = [name for name, _ in transistors()]
+    names = [f"{node}_v" for node in NODES] + ["idd_ua"] + [f"{name}_id" for name in mos]
+    names += [f"{name}_f" for name in passives("cap_cmim")] + [f"{name}_{unit}" for name in passives("rppd") for unit in ("ohm", "body_f")]
     rows = []
     for corner in corners or sim.corners():
         tables = {model: Table(Path(table_dir) / f"{model}_{corner.name}.npz") for model in ("sg13_lv_nmos", "sg13_lv_pmos")}
-        log = sim.run(deck(record, corner, netlist), Path(runs_dir) / corner.name)
-        mos = [name for name, _ in transistors()]
-        names = [f"{node}_v" for node in NODES] + ["vdd_v", "idd_ua", "rz_ohm", "gbw_mhz", "pm_deg", "cc_f", "gain_db"] + [f"{name}_id" for name in mos]
-        values = sim.figures(log, names)
+        values = sim.figures(sim.run(deck(record, corner, netlist, benches / "op.sp"), Path(runs_dir) / corner.name / "op"), names)
+        ac = sim.bench_deck(benches / "ac.sp", corner, netlist)
+        values.update(sim.figures(sim.run(ac, Path(runs_dir) / corner.name / "ac"), [figure for figure in TOLERANCE if figure.endswith(("_db", "_mhz", "_deg"))]))
+        voltages = {node: values[f"{node}_v"] for node in NODES if node != "fb"}
+        voltages["vss"] = 0.0
         currents = {name: values[f"{name}_id"] for name in mos}
-        voltages = {node: values[f"{node}_v"] for node in NODES}
-        voltages.update({"vdd": values["vdd_v"], "vss": 0.0, "vpp": values["vdd_v"] / 2, "vpn": values["vdd_v"] / 2, "vnn": values["vdd_v"] / 2, "vnp": values["fb_v"], "z": values["da_v"]})
-        predicted = predict(record, tables, voltages, currents, values["cc_f"], values["rz_ohm"])
-        values["vos_sigma_mv"] = offset_sigma(corner, netlist, runs_dir, samples)
+        predicted = predict(record, tables, voltages, currents, values, loads)
+        values["vos_sigma_mv"] = offset_sigma(corner, netlist, runs_dir, samples, bench=benches / "offset.sp")
         for figure in TOLERANCE:
             error, good = compare(figure, predicted[figure], values[figure])
             rows.append({"corner": corner.name, "figure": figure, "predicted": predicted[figure], "simulated": values[figure], "error": error, "tolerance": TOLERANCE[figure], "pass": good})
@@ -201,11 +215,27 @@ def run(record, netlist, table_dir="build/gmid", runs_dir="build/check/runs", co
 def report(rows, stream):
     print(f"{'corner':<8} {'figure':<12} {'predicted':>10} {'simulated':>10} {'error':>8} {'tolerance':>10}  verdict", file=stream)
     for row in rows:
-        kind, limit = row["tolerance"]
-        error = f"{100 * row['error']:.1f} %" if kind == "relative" else f"{row['error']:.2f}"
-        tolerance = f"{100 * limit:.0f} %" if kind == "relative" else f"{limit:g} {kind}"
         verdict = "ok" if row["pass"] else "MISS"
-        print(f"{row['corner']:<8} {row['figure']:<12} {row['predicted']:>10.3f} {row['simulated']:>10.3f} {error:>8} {tolerance:>10}  {verdict}", file=stream)
+        print(f"{row['corner']:<8} {row['figure']:<12} {row['predicted']:>10.3f} {row['simulated']:>10.3f} {shown(row['error'], row['tolerance']):>8} {shown(row['tolerance'][1], row['tolerance']):>10}  {verdict}", file=stream)
+    print(file=stream)
+    print(f"{'figure':<12} {'largest error':>13}  {'at':<8} predicted", file=stream)
+    for figure, row in worst(rows).items():
+        side = "high" if row["predicted"] > row["simulated"] else "low"
+        print(f"{figure:<12} {shown(row['error'], row['tolerance']):>13}  {row['corner']:<8} {side}", file=stream)
+
+
+def shown(number, tolerance):
+    kind = tolerance[0]
+    return f"{100 * number:.1f} %" if kind == "relative" else f"{number:.2f} {kind}"
+
+
+def worst(rows):
+    """The row of the largest error of each figure; the first corner wins a tie."""
+    largest = {}
+    for row in rows:
+        if row["figure"] not in largest or row["error"] > largest[row["figure"]]["error"]:
+            largest[row["figure"]] = row
+    return largest
 
 
 def save(rows, path):

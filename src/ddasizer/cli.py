@@ -33,8 +33,9 @@ def main(argv=None):
     check_cell.add_argument("--record", help="sizing record (default designs/CELL.json)")
     check_cell.add_argument("--netlist", help="netlist to simulate (default cells/CELL.spice)")
     check_cell.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
+    check_cell.add_argument("--benches", default="benches", help="folder of the ac, op and offset benches")
 
-    centroid_cell = commands.add_parser("centroid", help="compare the gate centroids of the matched inputs on the GDS")
+    centroid_cell = commands.add_parser("centroid", help="compare the gate centroids of the matched pairs on the GDS")
     centroid_cell.add_argument("cell", choices=sorted(CELLS))
     centroid_cell.add_argument("--gds", help="layout to read (default build/gds/CELL.gds)")
 
@@ -106,19 +107,19 @@ def centroid_command(arguments):
     path = arguments.gds or f"build/gds/{arguments.cell}.gds"
     try:
         centroids = centroid.gate_centroids(path)
-        rows = centroid.compare(centroids)
+        rows = centroid.compare(centroids, centroid.PAIRS + centroid.DEVICE_PAIRS)
     except centroid.CentroidError as error:
         print(f"ddasizer: centroid: {error}", file=sys.stderr)
         return 1
-    print(f"{'net':<6} {'x (um)':>10} {'y (um)':>10} {'gate (um2)':>11}")
-    for net in ("vpp", "vpn", "vnp", "vnn"):
-        x, y, area = centroids[net]
-        print(f"{net:<6} {x:>10.4f} {y:>10.4f} {area:>11.2f}")
+    print(f"{'gates':<6} {'x (um)':>10} {'y (um)':>10} {'gate (um2)':>11}")
+    for name in centroid.GROUPS:
+        x, y, area = centroids[name]
+        print(f"{name:<6} {x:>10.4f} {y:>10.4f} {area:>11.2f}")
     for row in rows:
         verdict = "ok" if row["pass"] else "MISS"
         print(f"{row['pair']:<8} apart by {1000 * row['distance_um']:.1f} nm (at most {1000 * centroid.TOLERANCE_UM:.0f} nm)  {verdict}")
     if not all(row["pass"] for row in rows):
-        print("ddasizer: centroid: matched inputs do not share a centroid", file=sys.stderr)
+        print("ddasizer: centroid: matched pairs do not share a centroid", file=sys.stderr)
         return 1
     return 0
 
@@ -128,7 +129,7 @@ def check_command(arguments, record):
 
     netlist = arguments.netlist or f"cells/{arguments.cell}.spice"
     try:
-        rows = check.run(record, netlist, table_dir=arguments.tables)
+        rows = check.run(record, netlist, table_dir=arguments.tables, benches=arguments.benches)
     except (sim.SimulationError, tables.TableError, ValueError) as error:
         print(f"ddasizer: check: {error}", file=sys.stderr)
         return 1

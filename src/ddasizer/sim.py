@@ -83,3 +83,75 @@ def figures(log, names):
             raise SimulationError(f"ngspice printed no value for {name}")
         found[name] = float(match.group(1))
     return found
+
+
+def bench_deck(path, corner, netlist, lines=(), mismatch=False, seed=None, elements=()):
+    """A bench deck with the corner and the netlist after its title line, extra elements ahead of its .control block and extra lines at the end of it."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such bench")
+    title, *body = path.read_text().splitlines()
+    if not title.strip() or title.lstrip().startswith(("*", ".", "+")):
+        raise SimulationError(f"{path}: the first line must be the title of the deck")
+    words = [line.strip().lower() for line in body]
+    if words.count(".control") != 1 or words.count(".endc") != 1 or words.index(".endc") < words.index(".control"):
+        raise SimulationError(f"{path}: needs exactly one .control block")
+    start, end = words.index(".control"), words.index(".endc")
+    if not Path(netlist).is_file():
+        raise SimulationError(f"{netlist}: no such netlist")
+    top = [title, header(corner, mismatch, seed).rstrip(), f".include {Path(netlist).resolve()}"]
+    control = [body[start], "set num_threads=1", *body[start + 1 : end], *lines]
+    return "\n".join(top + body[:start] + list(elements) + control + body[end:]) + "\n"
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def value(text):
+    """A SPICE number with its scale suffix (0.5p, 10u, 2meg); units after the suffix are ignored."""
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise SimulationError(f"{text!r} is not a number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def statements(text):
+    """Element lines of a deck with their continuations joined, in lower case, without the title, comments and the .control block."""
+    joined = []
+    control = False
+    for line in text.lower().splitlines()[1:]:
+        line = line.split(";")[0].rstrip()
+        word = line.strip().split(" ")[0]
+        if word in (".control", ".endc"):
+            control = word == ".control"
+            continue
+        if control or not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line.strip())
+    return [line.split() for line in joined]
+
+
+def instances(text, cell):
+    """Instances of a subcircuit in a deck, each as its name and its nets by port."""
+    found = []
+    for words in statements(text):
+        if words[0].startswith("x") and words[-1] == cell.name:
+            nets = words[1:-1]
+            if len(nets) != len(cell.ports):
+                raise SimulationError(f"{words[0]}: {len(nets)} nets for the {len(cell.ports)} ports of {cell.name}")
+            found.append((words[0], dict(zip(cell.ports, nets))))
+    return found
+
+
+def capacitance_to_ground(text, net):
+    """Sum of the capacitors from net to node 0 in a deck."""
+    total = 0.0
+    for words in statements(text):
+        if words[0].startswith("c") and sorted(words[1:3]) == sorted((net, "0")):
+            if len(words) < 4:
+                raise SimulationError(f"{words[0]}: no value")
+            total += value(words[3])
+    return total

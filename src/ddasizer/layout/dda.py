@@ -2,14 +2,18 @@ from dataclasses import dataclass, field
 
 from ..topology import CELLS
 from . import kit, rules
-from .placer import chain, dummy_row, quad_pattern, unit_row
+from .placer import chain, dummy_row, padded, quad_pattern, unit_row
 from .primitives import Canvas, LayoutError, Row, drop, mos_row, place_via, ring
 from .router import route
 
 TRACK_WIDTHS = {"vdd": 600, "vss": 600, "out": 400}
 SPINE_WIDTHS = {"vdd": 1000, "vss": 1000, "out": 400}
-# db and the inputs are kept off da, whose neighbours are vdd and z
-SPINE_ORDER = ("vss", "ibias", "vcas", "pb", "nc", "tn", "tp", "vnn", "vnp", "vpn", "vpp", "db", "vdd", "da", "z", "out")
+# db runs between the two supplies, away from the inputs and from da, whose neighbours are vdd and z
+SPINE_ORDER = ("vcas", "pb", "nc", "ibias", "tn", "tp", "vnn", "vnp", "vpn", "vpp", "vss", "db", "vdd", "da", "z", "out")
+# out is kept off the bias nets by vdd and da in the output row
+OUTPUT_ORDER = ("out", "vdd", "da")
+# and off pb and vcas by vss in the bias row
+BIAS_ORDER = ("out", "vss", "nc", "ibias", "vcas", "pb")
 ROW_GAP = 600
 BLOCK_GAP = 800
 WELL_GAP = 2000
@@ -52,14 +56,22 @@ def row_block(row, label=None):
     return block
 
 
-def stack(blocks, gap):
+def stack(blocks, gap, centred=False):
     whole = Block()
     cursor = 0
+    widest = max(block.bbox()[2] - block.bbox()[0] for block in blocks)
     for block in blocks:
-        x1, y1, _, _ = block.bbox()
-        whole.add(block, -x1, cursor - y1)
+        x1, y1, x2, _ = block.bbox()
+        shift = (widest - (x2 - x1)) // 2 if centred else 0
+        whole.add(block, shift - x1, cursor - y1)
         cursor = whole.bbox()[3] + gap
     return whole
+
+
+def welled(block):
+    x1, y1, x2, y2 = block.canvas.bbox(["activ"])
+    block.canvas.box("nwell", x1 - WELL_MARGIN, y1 - WELL_MARGIN, x2 + WELL_MARGIN, y2 + WELL_MARGIN)
+    return block
 
 
 def ringed(block, kind, net):
@@ -154,21 +166,21 @@ def build(record):
             ],
             "n",
             "vss",
+            BIAS_ORDER,
         )
     )
+    # the cascode's bias pair sits in its own well below, so that pb and vcas stay far from out
+    bias_pmos = welled(row_block(Row([chain(record, cell, [("m14", ng["m14"], True), ("m15", ng["m15"], False)])], "p", "vdd")))
 
-    # second-stage PMOS with the cascode bias pair, then the mirror in an N-well ring
-    output = row_block(
-        Row([chain(record, cell, [("m9", ng["m9"], False)]), chain(record, cell, [("m14", ng["m14"], True), ("m15", ng["m15"], False)])], "p", "vdd")
-    )
-    mirror = ringed(row_block(unit_row(record, cell, units_of(("m7", "m8"), ng), "p")), "n", "vdd")
+    # second-stage PMOS with dummies, then the mirror in two rows (m7 m8 over m8 m7) in an N-well ring
+    output = row_block(Row([padded(chain(record, cell, [("m9", ng["m9"], False)]), "vdd", 2)], "p", "vdd", OUTPUT_ORDER))
+    mirror_rows = [row_block(unit_row(record, cell, units, "p", dummies=2)) for units in two_rows(("m7", "m8"), ng)]
+    mirror = ringed(stack(mirror_rows, ROW_GAP), "n", "vdd")
 
     # bias and sink at the bottom, the quad between its tails and its mirror, the compensation on top
     nmos = stack([bias, *sink, tails, quad], BLOCK_GAP)
-    pmos = stack([mirror, output], BLOCK_GAP)
-    x1, y1, x2, y2 = pmos.canvas.bbox(["activ"])
-    pmos.canvas.box("nwell", x1 - WELL_MARGIN, y1 - WELL_MARGIN, x2 + WELL_MARGIN, y2 + WELL_MARGIN)
-    whole = stack([nmos, pmos, passives(record)], WELL_GAP)
+    pmos = welled(stack([mirror, output], BLOCK_GAP, centred=True))
+    whole = stack([bias_pmos, nmos, pmos, passives(record)], WELL_GAP)
 
     x_right = max(box[2] for box in [whole.canvas.bbox()] + whole.extents)
     route(whole.canvas, whole.tracks, x_right + SPINE_OFFSET, SPINE_ORDER, SPINE_WIDTHS, cell.ports)
@@ -176,13 +188,11 @@ def build(record):
 
 
 def quad_tracks(cell, units):
-    # the source track sits between the two drain tracks, the gate tracks below them
+    # the source track sits between the drain tracks; the gate whose drain is db goes farthest from db
     first, second = units[0], next(name for name in units if name != units[0])
-    drain, gate, source = cell.devices[first].pins[:3]
-    other_drain, other_gate = cell.devices[second].pins[:2]
-    gates = tuple(sorted((gate, other_gate)))
-    drains = tuple(sorted((drain, other_drain), reverse=False))
-    return gates + (drains[1], source, drains[0])
+    pins = {cell.devices[name].pins[0]: cell.devices[name].pins[1] for name in (first, second)}
+    source = cell.devices[first].pins[2]
+    return (pins["db"], pins["da"], "da", source, "db")
 
 
 def units_of(pair, ng):
@@ -193,3 +203,10 @@ def units_of(pair, ng):
     for index in range(ng[first] // 4):
         units += [first, second, second, first] if index % 2 == 0 else [second, first, first, second]
     return units
+
+
+def two_rows(pair, ng):
+    # the second row is the first reversed, so the pair shares one centroid along both axes
+    units = units_of(pair, ng)
+    half = units[: len(units) // 2]
+    return [half, half[::-1]]

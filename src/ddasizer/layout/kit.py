@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -20,7 +21,15 @@ def library():
         for path in (os.path.join(python, "pycell4klayout-api", "source", "python"), python):
             if path not in sys.path:
                 sys.path.insert(0, path)
-        import sg13g2_pycell_lib  # noqa: F401, the import registers SG13_dev
+        # the kit's library writes and deletes fixed names in the temporary folder while it loads,
+        # so two builds that start together collide unless each has its own folder
+        saved = tempfile.tempdir
+        with tempfile.TemporaryDirectory(prefix="sg13g2_pycells_") as private:
+            tempfile.tempdir = private
+            try:
+                import sg13g2_pycell_lib  # noqa: F401, the import registers SG13_dev
+            finally:
+                tempfile.tempdir = saved
 
         _library = db.Library.library_by_name("SG13_dev")
         if _library is None:

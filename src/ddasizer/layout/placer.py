@@ -33,14 +33,15 @@ def finger_width(device, name):
 
 
 def gate_length(device, name):
+    # the finger is drawn about its centre, which must lie on the 5 nm grid too
     length = device["l_um"] * 1000
-    if abs(length - round(length / 5) * 5) > 1e-6:
-        raise LayoutError(f"{name}: gate length {length:g} nm is off the 5 nm grid")
-    return int(round(length / 5) * 5)
+    if abs(length - round(length / 10) * 10) > 1e-6:
+        raise LayoutError(f"{name}: gate length {length:g} nm is not a multiple of 10 nm, so its centre is off the 5 nm grid")
+    return int(round(length / 10) * 10)
 
 
-def unit_row(record, cell, units, kind, tap=None, order=()):
-    """A row of two-finger units sharing their sources, with a dummy finger at each end.
+def unit_row(record, cell, units, kind, tap=None, order=(), dummies=1):
+    """A row of two-finger units sharing their sources, with dummy fingers at each end.
 
     The dummies have gate, source and drain on the row's source net, so that LVS drops them.
     """
@@ -48,7 +49,7 @@ def unit_row(record, cell, units, kind, tap=None, order=()):
     first = devices[units[0]]
     width, length = finger_width(first, units[0]), gate_length(first, units[0])
     source = cell.devices[units[0]].pins[2]
-    gates, strips, names = [source], [source, source], ["dummy"]
+    gates, strips, names = [], [source], []
     for name in units:
         drain, gate, unit_source = cell.devices[name].pins[:3]
         if unit_source != source or (finger_width(devices[name], name), gate_length(devices[name], name)) != (width, length):
@@ -56,10 +57,15 @@ def unit_row(record, cell, units, kind, tap=None, order=()):
         gates += [gate, gate]
         strips += [drain, source]
         names += [name, name]
-    gates.append(source)
-    strips.append(source)
-    names.append("dummy")
-    return Row([Segment(length, width, gates, strips, names)], kind, tap, order)
+    return Row([padded(Segment(length, width, gates, strips, names), source, dummies)], kind, tap, order)
+
+
+def padded(segment, net, count):
+    """The segment with `count` dummy fingers on `net` at each end; both end strips must be on `net`."""
+    if segment.strips[0] != net or segment.strips[-1] != net:
+        raise LayoutError(f"dummies on {net} need the segment of {segment.devices[0]} to end on {net}")
+    side = [net] * count
+    return Segment(segment.length, segment.width, side + segment.gates + side, side + segment.strips + side, ["dummy"] * count + segment.devices + ["dummy"] * count)
 
 
 def dummy_row(like, net):

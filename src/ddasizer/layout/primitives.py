@@ -173,6 +173,7 @@ SEGMENT_GAP = 1000
 TAP_GAP = 400
 TAP_OVERHANG = 1200
 TAP_VIA_INSET = 800
+TRACK_INSET = 100
 
 
 def strip_width(length):
@@ -269,12 +270,15 @@ def mos_row(row, track_widths):
     for net in [net for _, net, _ in strips] + [net for _, net, _ in gates] + ([row.tap] if row.tap else []):
         if net not in order:
             order.append(net)
+    # spread over the height of the active area where it has room, which cuts the coupling of neighbours
+    widths = [track_widths.get(net, rules.WIRE) for net in order]
+    room = top - 2 * TRACK_INSET - sum(widths)
+    space = max(rules.WIRE_SPACE, room // max(1, len(order) - 1) // 10 * 10)
     tracks = {}
-    cursor = 100
-    for net in order:
-        width = track_widths.get(net, rules.WIRE)
+    cursor = TRACK_INSET
+    for net, width in zip(order, widths):
         tracks[net] = {"y": snap(cursor + width / 2), "width": width, "x": None}
-        cursor += width + rules.WIRE_SPACE
+        cursor += width + space
 
     def connect(x, y_from, net):
         track = tracks[net]

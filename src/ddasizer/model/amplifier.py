@@ -1,6 +1,7 @@
-import cmath
 import math
 from dataclasses import dataclass
+
+from .network import crossing
 
 
 @dataclass
@@ -53,34 +54,10 @@ def dc_gain(stage):
     return (stage.gm1 / 2) * (1 + stage.gm7 / stage.gdb) / stage.g1 * stage.gm9 / stage.g2
 
 
-def unity_crossing(stage, low=1e3, high=1e11):
-    """Unity-gain frequency and phase margin from the full response, found by bisection in log frequency."""
-    if abs(response(stage, low)) <= 1:
-        raise ValueError("the gain is below 1 at the lowest frequency")
-    if abs(response(stage, high)) >= 1:
-        raise ValueError("the gain is above 1 at the highest frequency")
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(response(stage, middle)) > 1:
-            low = middle
-        else:
-            high = middle
-    frequency = math.sqrt(low * high)
-    phase = unwrapped_phase(stage, frequency)
+def unity_crossing(stage, high=1e11):
+    """Unity-gain frequency and phase margin from the full response."""
+    frequency, phase = crossing(lambda f: response(stage, f), stop=high)
     return frequency, 180 + phase
-
-
-def unwrapped_phase(stage, frequency, points=400):
-    start = 1.0
-    previous = math.degrees(cmath.phase(response(stage, start)))
-    total = previous
-    for index in range(1, points + 1):
-        f = start * (frequency / start) ** (index / points)
-        now = math.degrees(cmath.phase(response(stage, f)))
-        step = (now - previous + 180) % 360 - 180
-        total += step
-        previous = now
-    return total
 
 
 def cmrr_systematic(mode, a1, gm7, r_tail, eta):
