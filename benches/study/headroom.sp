@@ -1,6 +1,8 @@
 dda input-device headroom at the operating point
+* dcm moves the common mode of the follower off VDD/2
 vdd vdd 0 {vdd}
-vref vref 0 {vdd/2}
+.param dcm=0
+vref vref 0 {vdd/2+dcm}
 ib vdd ibias dc 10u
 xdut vref vref out vref out ibias vdd 0 dda
 cl out 0 0.5p

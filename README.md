@@ -8,7 +8,7 @@ amr-dda-sizer sizes analog blocks for the IHP SG13G2 process with its 1.2 V core
 | `ddasizer layout dda` | `designs/dda.json` | `build/gds/dda.gds` |
 | `ddasizer tables` | ngspice, the kit's MOS models | `build/gmid/DEVICE_CORNER.npz` |
 | `ddasizer check dda` | `designs/dda.json`, `cells/dda.spice`, the tables | `build/check/dda.json` |
-| `ddasizer centroid dda` | `build/gds/dda.gds` | nothing (prints the gate centroids of the inputs) |
+| `ddasizer centroid dda` | `build/gds/dda.gds` | nothing (prints the gate centroids of the matched pairs) |
 
 A record that is missing, garbled, names an unknown device or kit, lacks a field or holds a size that is not positive stops either command with exit code 2 and a message that names the file and the field. Nothing is written then.
 
@@ -25,19 +25,22 @@ Both commands set up a fresh clone by themselves. They need Python 3.11 with `ve
 
 The layout generator draws its own MOS finger rows, taps, guard rings and vias with klayout.db, from a rule table that cites the SG13G2 Layout Rules by section. Only the MIM capacitor (cmim) and the zero resistor (rppd) are the kit's PCells. The same record always gives the same GDS, byte for byte, because the GDS is written without time stamps.
 
-Each row is one or more active areas of fingers. The diffusion strips are contacted on Metal1, and every gate net of a row has a Metal1 bar above or below the row, on the first level that is free. Every net of a row has one horizontal Metal3 track across it, and each strip and bar drops a Metal2 stub to the track of its net. The router then joins the tracks of each net with a vertical Metal2 spine to the right of the rows, so Metal2 runs vertically and Metal3 horizontally everywhere outside the devices.
+Each row is one or more active areas of fingers. The diffusion strips are contacted on Metal1, and every gate net of a row has a Metal1 bar above or below the row, on the first level that is free. Every net of a row has one horizontal Metal3 track across it, and each strip and bar drops a Metal2 stub to the track of its net. The tracks are spread over the height of the active area where it has room, and keep at least 0.3 um apart. The router then joins the tracks of each net with a vertical Metal2 spine to the right of the rows, so Metal2 runs vertically and Metal3 horizontally everywhere outside the devices.
 
 | block, from the bottom | devices | drawn as |
 |---|---|---|
-| bias row | m12, m13 with m11, m16 | three active areas over a substrate tap |
+| bias PMOS | m14 with m15 | one active area over a well tap, in its own N-well |
+| bias row | m12, m13 with m11, m16 | three active areas over a substrate tap, tracks in the order out, vss, nc, ibias, vcas, pb |
 | sink | m10 | two rows of half the fingers each, over substrate taps |
 | tails | m5, m6 | four rows of one two-finger unit of each, in the orders m5 m6, m6 m5, m6 m5, m5 m6, a dummy finger at each row end |
 | input quad | m1 to m4 | four rows of two-finger units between two dummy rows, in a P+ ring tied to vss |
-| mirror | m7, m8 | one row in the order m7 m8 m8 m7 with end dummies, in an N+ ring tied to vdd |
-| output row | m9, m14 with m15 | two active areas over a well tap |
+| mirror | m7, m8 | two rows, m7 m8 over m8 m7, with two dummy fingers at each row end, in an N+ ring tied to vdd |
+| output row | m9 | one active area with two dummy fingers at each end, tracks in the order out, vdd, da |
 | compensation | cc, rz | cmim with a TopMetal1 strap from the top plate, rppd beside it |
 
-Rows 1 and 4 of the quad hold m1 and m2, and rows 2 and 3 hold m3 and m4. Row 4 is row 1 reversed and row 3 is row 2 reversed, so the four devices share one centroid. In each quad row the source track lies between the two drain tracks. The spines of da and db are kept apart, with vdd between them. A first draft ran them side by side over the whole height, and there da and db coupled by 46 fF and the phase margin at ff_cold was 54.8 deg after extraction. With the spines apart and the quad next to its mirror the same sizing gave 58.6 deg. A dummy finger has its gate, source and drain on the source net of its row, so LVS drops it.
+The mirror and the output row share one N-well and are centred in it. Rows 1 and 4 of the quad hold m1 and m2, and rows 2 and 3 hold m3 and m4. Row 4 is row 1 reversed and row 3 is row 2 reversed, so the four devices share one centroid. In each quad row the tracks run, from the bottom, the gate of the device whose drain is db, the gate of the device on da, da, the source and db, so that no input gate runs beside db. A dummy finger has its gate, source and drain on the source net of its row, so LVS drops it.
+
+The spines run from the left in the order vcas, pb, nc, ibias, tn, tp, vnn, vnp, vpn, vpp, vss, db, vdd, da, z, out. db lies between the two supplies, away from the inputs and from da, and pb and vcas are at the far end from out. The report DDA attempts gives the phase margin that each layout change gained after extraction.
 
 | port | spine | direction |
 |---|---|---|
@@ -49,7 +52,7 @@ Rows 1 and 4 of the quad hold m1 and m2, and rows 2 and 3 hold m3 and m4. Row 4 
 
 Every port has a pin shape (10/2) inside its spine and a text (10/25) on it.
 
-`ddasizer centroid dda` reads the GDS alone. It extracts the wiring from GatPoly to Metal3 with KLayout, names each net by the port text on its spine, and takes the area-weighted centroid of the gates (GatPoly over Activ) on vpp, vpn, vnp and vnn. The pairs vpp and vpn, vnp and vnn, and vpp and vnp must lie within 50 nm of each other, and a missing or unreadable layout or an input net without gates fails. On the current layout all four centroids coincide, each over 96 um2 of gate.
+`ddasizer centroid dda` reads the GDS alone. It extracts the wiring from GatPoly to Metal3 with KLayout, names each net by the port text on its spine, and takes the area-weighted centroid of the gates (GatPoly over Activ) on vpp, vpn, vnp and vnn. It finds m7, m8, m5 and m6 by their wiring: the mirror gates are on db, m7 has a diffusion on db and m8 one on da, and the tail gates are on ibias beside a diffusion on tp (m5) or tn (m6). The pairs vpp and vpn, vnp and vnn, vpp and vnp, m7 and m8, and m5 and m6 must each lie within 50 nm of each other, and a missing or unreadable layout or a group without gates fails. On the current layout every pair coincides (`ddasizer centroid dda`).
 
 The kit's PCell library prints a warning that the Python package psutil is missing each time a PCell is drawn. The warning has no effect on the layout.
 
@@ -64,19 +67,22 @@ The kit's PCell library prints a warning that the Python package psutil is missi
 | VDS (V) | 0, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.32 |
 | VSB (V) | 0, 0.2, 0.4, 0.6, 0.8 |
 
-The model in `src/ddasizer/model/` codes the relations of The Design of CMOS DDA and DDA Differential Integrator (eq. 2-3 to 2-5 and 3-4 to 3-10) and the two-stage small-signal model of the DDA. The small-signal model solves the first-stage node and the output with Cc, Rz and the gate-drain capacitance of M9, and it takes the mirror as a pole on the diode node. The drain charge of an input device follows its gate, which gives a right-half-plane zero near 2.5 times the input devices' fT (about 300 MHz at tt with 2 um inputs). A first version without that term put the phase margin 13 deg to 23 deg too high.
+The model in `src/ddasizer/model/` codes the relations of The Design of CMOS DDA and DDA Differential Integrator (eq. 2-3 to 2-5 and 3-4 to 3-10), a two-stage small-signal model of the DDA, and a nodal model of the whole cell. The nodal model stamps every transistor from its gm, gmb, gds, cgg, cgs, cgd, cdd and cdg, Cc and Rz with the body capacitance of Rz split between its ends, and the load, and it solves the unity-gain follower closed from out to one input with the other three at ac ground. Its loop gain is read with the same two runs of a Tian probe as the ac bench, so that the input's own capacitance loads out as it does in the bench. The diode node therefore carries both input drains on it, the mirror gates and the gate-drain capacitance of the fed-back input, and the drain charge of each input device follows its gate. Unit tests work a two-pole loop and a loaded input by hand, and stamp one transistor by hand.
 
-`ddasizer check dda` simulates the committed netlist at every corner, reads the node voltages and device currents, looks up each device in the tables at its simulated current density, and compares the model's figures with the ngspice ac run. The offset sigma is the Pelgrom budget of the four inputs and the mirror against 50 mismatch samples of the follower at each corner. It prints every comparison with its tolerance, and it exits with 1 on any miss, on a failed simulation or on a missing table. The supply current is predicted from the node voltages alone. The run `ddasizer check dda` gave the errors below.
+`ddasizer check dda` builds its decks from `benches/`: it reads the load of each follower from `benches/ac.sp`, runs `benches/op.sp` with the node voltages, the device currents and the passives measured beside it, and runs `benches/offset.sp` for the mismatch samples. It looks up each device in the tables at its simulated current density, and compares the predicted gain, GBW and phase margin of the loops through vnp and through vpn with the ac bench at every corner. The offset sigma is the Pelgrom budget of the four inputs and the mirror against 50 mismatch samples of the follower at each corner, and the supply current is predicted from the node voltages alone. It prints every comparison with its tolerance and the largest error of each figure, and it exits with 1 on any miss, on a failed simulation, on a bench that is missing or has no single follower per loop, or on a missing table. The run `ddasizer check dda` at commit f6ff7d8 gave the errors below.
 
 | figure | tolerance | largest error | at |
 |---|---|---|---|
-| gain_db | 3 dB | 1.96 dB | ff_hot |
-| gbw_mhz | 20 % | 5.1 % | ss_cold |
-| pm_deg | 8 deg | 5.83 deg, predicted high | ff_cold |
-| idd_ua | 10 % | 0.3 % | ff_hot |
-| vos_sigma_mv | 25 % | 9.8 %, predicted low | ss_hot |
+| gain_vnp_db | 3 dB | 0.92 dB, predicted low | ff_cold |
+| gbw_vnp_mhz | 20 % | 17.8 %, predicted low | ss_cold |
+| pm_vnp_deg | 8 deg | 4.18 deg, predicted low | sf |
+| gain_vpn_db | 3 dB | 0.92 dB, predicted low | ff_cold |
+| gbw_vpn_mhz | 20 % | 17.7 %, predicted low | ss_cold |
+| pm_vpn_deg | 8 deg | 4.21 deg, predicted low | sf |
+| idd_ua | 10 % | 2.0 %, predicted low | ff_cold |
+| vos_sigma_mv | 25 % | 11.0 %, predicted low | ss_hot |
 
-The model's phase margin is 3 deg to 6 deg higher than ngspice at every corner, so a sizer that uses it must keep that much in hand. Its offset sigma is about 9 % low, as the budget leaves out the current-factor and length terms. CMRR is not predicted yet (signoff/pending).
+The model's GBW is 5 % to 18 % low at every corner and its gain 0.5 dB to 0.9 dB low. The error in GBW is largest at the cold corners, where the Rz zero flattens the loop gain near its crossover: at ss_cold it falls by about 8 dB a decade there (0.68 dB at 131.5 MHz, 0 dB at 160 MHz in an ac run of the committed netlist), so the model's 0.7 dB of magnitude moves the crossover by 18 %. The phase margin is 2.7 deg to 4.2 deg low at every corner but ss_cold, where it is 0.8 deg high. The offset sigma is about 10 % low, as the budget leaves out the current-factor and length terms. The check runs on the schematic netlist, so the wiring is not in the model: at ff_cold the loop through vnp has 70.2 deg on the schematic (the check above) and 59.3 deg after RC extraction (the sign-off run below), and that loss of 10.9 deg is not predicted. CMRR is not predicted yet (signoff/pending).
 
 ## Results
 
@@ -84,29 +90,48 @@ The benches are plain ngspice decks in `benches/`, fed from `{vdd}` with every i
 
 | bench | circuit | figures |
 |---|---|---|
-| ac | open loop, closed at DC through an inductor | gain_db, gbw_mhz, pm_deg |
+| ac | two unity-gain followers, one closed through vnp and one through vpn (the two inputs whose drains sit on the mirror's diode node), each with a Tian probe between out and the input | gain_db, gbw_mhz, pm_deg, printed once for each loop; also gain_vnp_db, gbw_vnp_mhz, pm_vnp_deg and the same for vpn |
 | op | unity-gain follower through vnp | idd_ua, with the bias current |
 | offset | unity-gain follower through vnp | vos_mv, vos_abs_mv |
-| cmrr | open loop, closed at DC, one ac source on each input | cmrr_p_db, cmrr_n_db, cmrr_c_db, cmrr_d_db |
+| cmrr | open loop, closed at DC, one ac source on each input; the parameter dcm moves the common mode off VDD/2 | cmrr_p_db, cmrr_n_db, cmrr_c_db, cmrr_d_db |
 
-The run `signoff run signoff/dda.toml` gave the figures below after extraction, with drc, lvs and pex passing. Offset is taken over 100 mismatch samples and CMRR over 30 at each corner. The rows at sf and fs, 1.08 V, -40 C and 125 C are the project's own.
+The Tian probe is a zero-volt source between out and the fed-back input and a zero-ampere current source into that input. One ac run drives the source and one the current source, and the loop gain is -1/(1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2)). `tests/test_benches.py` compares the bench's phase margin with a second simulation at ff_cold, the follower through vnp driven on vpn (`tests/cases/follower.sp`): at the loop's crossover its gain must be 1/(2 sin(PM/2)) within 0.3 dB.
+
+The run `signoff run signoff/dda.toml` at commit f6ff7d8 gave the figures below after extraction with wire resistance, with drc, lvs, pex and the three planted faults passing, and ended with SIGNOFF PASS. Offset is taken over 100 mismatch samples and CMRR over 30 at each corner. The ac figures are the least of the two loops. The rows at sf and fs, 1.08 V, -40 C and 125 C and the CMRR rows at VDD/2 - 50 mV and + 50 mV are the project's own.
 
 | figure | worst value | at | limit |
 |---|---|---|---|
-| gain_db | 53.7 dB | ss_hot | at least 50 |
-| gbw_mhz | 53.2 MHz | ss_hot | at least 50 |
-| pm_deg | 61.4 deg | ff_cold | at least 55 |
-| idd_ua | 266 uA | ff_hot | at most 300 |
-| vos_sigma_mv | 1.57 mV | ff_hot | at most 3 |
-| cmrr_p_db | 62.2 dB | ff_hot | at least 55 |
-| cmrr_n_db | 60.6 dB | ss_cold | at least 55 |
-| cmrr_c_db | 58.5 dB | ff_hot | at least 55 |
-| cmrr_d_db | 58.4 dB | ss_hot | at least 55 |
-| cmrr_c_db at sf and fs, 1.08 V | 55.8 dB | fs, 125 C | at least 55 |
-| vos_sys_mv | 2.35 mV | ss_hot | at most 2 (stretch, open) |
-| area_um2 | 9101 um2 | | at most 5000 (stretch, open) |
+| gain_db | 52.3 dB | ss_hot | at least 50 |
+| gbw_mhz | 55.9 MHz | ss_hot | at least 50 |
+| pm_deg | 59.3 deg | ff_cold | at least 55 |
+| idd_ua | 281 uA | ff_cold | at most 300 |
+| vos_sigma_mv | 2.02 mV | ff_hot | at most 3 |
+| cmrr_p_db | 58.9 dB | ss_cold | at least 55 |
+| cmrr_n_db | 57.9 dB | ss_cold | at least 55 |
+| cmrr_c_db | 55.2 dB | ss_cold | at least 55 |
+| cmrr_d_db | 57.5 dB | ss_hot | at least 55 |
+| gain_db at sf and fs, 1.08 V | 52.5 dB | fs, 125 C | at least 50 |
+| gbw_mhz at sf and fs, 1.08 V | 58.4 MHz | fs, 125 C | at least 50 |
+| pm_deg at sf and fs, 1.08 V | 64.6 deg | sf, -40 C | at least 55 |
+| vos_sigma_mv at sf and fs, 1.08 V | 2.04 mV | sf, 125 C | at most 3 |
+| cmrr_c_db at sf and fs, 1.08 V | 56.5 dB | fs, 125 C | at least 55 (the least of the four modes) |
+| cmrr_p_db at VDD/2 +- 50 mV | 54.7 dB | ss_cold, - 50 mV | at least 55 (stretch, not met) |
+| cmrr_n_db at VDD/2 +- 50 mV | 53.5 dB | ss_cold, - 50 mV | at least 55 (stretch, not met) |
+| cmrr_c_db at VDD/2 +- 50 mV | 50.8 dB | ss_cold, - 50 mV | at least 55 (stretch, not met) |
+| cmrr_d_db at VDD/2 +- 50 mV | 55.2 dB | ss_hot, - 50 mV | at least 55 (stretch) |
+| vos_sys_mv | 2.48 mV | ss_hot | at most 2 (stretch, open) |
+| area_um2 | 12201 um2 | | at most 5000 (stretch, open) |
 
-The CMRR rows rely on M9 running at a higher current density than the mirror, which cancels most of the systematic common-mode gain and costs the systematic offset. The reports CMRR without and with mismatch and DDA attempts give the runs.
+The CMRR rows rely on M9 running at a higher current density than the mirror, which cancels most of the systematic common-mode gain and costs the systematic offset. The rows at VDD/2 +- 50 mV are not met: 50 mV below VDD/2 the tails keep 12.1 mV over vdsat at ss_cold (`signoff sim signoff/study.toml headroom --schematic --corner ss_cold --at dcm=-0.05`, on the record of commit f6ff7d8). They are stretch rows, because the locked pending list can only lose rows. The headroom study bench (`signoff sim signoff/study.toml headroom --schematic` at commit f6ff7d8) gives the margins over vdsat at VDD/2 below.
+
+| corner | M1 (mV) | M3 (mV) | tails (mV) |
+|---|---|---|---|
+| ss_hot | 94.7 | 120.1 | 70.5 |
+| ss_cold | 193.5 | 206.0 | 55.1 |
+| fs, 1.08 V, 125 C | 64.2 | 93.9 | 129.9 |
+| sf, 1.08 V, -40 C | 243.6 | 257.4 | 76.8 |
+
+The reports CMRR without and with mismatch and DDA attempts give the runs.
 
 ## Sign-off
 

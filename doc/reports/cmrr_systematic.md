@@ -22,9 +22,9 @@ With 30 mismatch samples, the least value of each mode was as follows.
 
 The c mode misses its 55 dB row at every corner before any mismatch, which confirms finding R2 of the plan's review. Mismatch costs the c mode only about 0.7 dB, because its common-mode gain is mostly systematic. The d mode is high without mismatch and falls by more than 20 dB with it, so its common-mode gain comes from mismatch.
 
-## Current sizing
+## Sizing of commit 940c525
 
-The record now has 38/8 um tails, a 15/0.5 um mirror, an 84/0.5 um M9 and a 144/4 um sink, with Cc of 19 x 19 um and a 10 um Rz.
+The record of commit 940c525 had 38/8 um tails, a 15/0.5 um mirror, an 84/0.5 um M9 and a 144/4 um sink, with Cc of 19 x 19 um and a 10 um Rz.
 
 | corner | p (dB) | n (dB) | c (dB) | d (dB) |
 |---|---|---|---|---|
@@ -38,4 +38,22 @@ The record now has 38/8 um tails, a 15/0.5 um mirror, an 84/0.5 um M9 and a 144/
 | ss_cold | 62.4 | 60.6 | 58.7 | 62.1 |
 | tt | 69.6 | 68.7 | 71.0 | 63.1 |
 
-The common-mode gain of the first stage has two parts of opposite sign. A common step raises both tail currents, so the mirror diode and with it the first-stage output move by about 1/(gm7 R_tail). The same step also changes the input devices' VDS, and where the two first-stage nodes sit at different voltages, the two sides answer with different currents. The current record runs M9 at a higher current density than the mirror, so the output node sits slightly below the diode node and the second part cancels much of the first. The price is a systematic input offset of 1.4 mV at tt and 2.3 mV at ss_hot, against the 2 mV of the stretch row vos_sys_mv. Near the point of cancellation, a few per cent of tail current moves the c mode by several dB. The report DDA attempts lists the sizes that were tried.
+The common-mode gain of the first stage has two parts of opposite sign. A common step raises both tail currents, so the mirror diode and with it the first-stage output move by about 1/(gm7 R_tail). The same step also changes the input devices' VDS, and where the two first-stage nodes sit at different voltages, the two sides answer with different currents. That record ran M9 at a higher current density than the mirror, so the output node sits slightly below the diode node and the second part cancels much of the first. The price is a systematic input offset of 1.4 mV at tt and 2.3 mV at ss_hot, against the 2 mV of the stretch row vos_sys_mv. Near the point of cancellation, a few per cent of tail current moves the c mode by several dB. The report DDA attempts lists the sizes that were tried.
+
+## Sizing of commit f6ff7d8
+
+The record of commit f6ff7d8 has 80/8 um tails mirrored from a 16/4 um diode, a 12.16/0.38 um mirror, a 56.64/0.35 um M9 and a 272/4 um sink (report DDA attempts). The figures come from the RC-extracted layout, without mismatch from `signoff sim signoff/dda.toml cmrr --samples 0 --corner ss_hot,ss_cold,tt`, and with mismatch from the 30 samples of the run `signoff run signoff/dda.toml`, both at commit f6ff7d8.
+
+| corner | p (dB) | n (dB) | c (dB) | d (dB) |
+|---|---|---|---|---|
+| ss_hot | 74.5 | 70.8 | 80.0 | 66.5 |
+| ss_cold | 63.4 | 62.1 | 56.7 | 79.1 |
+| tt | 77.5 | 68.9 | 66.1 | 72.9 |
+
+| corner | p (dB) | n (dB) | c (dB) | d (dB) |
+|---|---|---|---|---|
+| ss_hot | 66.0 | 61.6 | 66.5 | 57.5 |
+| ss_cold | 58.9 | 57.9 | 55.2 | 60.8 |
+| tt | 65.3 | 62.2 | 62.6 | 61.0 |
+
+The c mode at ss_cold is the least figure, with 1.5 dB lost to mismatch. Common modes 50 mV off VDD/2 take the tails or the input devices toward the edge of saturation: the least values over 30 samples at VDD/2 - 50 mV and + 50 mV are 54.7 dB (p), 53.5 dB (n), 50.8 dB (c) and 55.2 dB (d), at ss_cold and 50 mV below, except d at ss_hot.

@@ -1,6 +1,6 @@
 # DDA attempts
 
-This report lists the changes of `designs/dda.json` that were tried to close the binding rows of the DDA, with the runs that measured them. Every binding row is now met after extraction at all 7 corners and over its mismatch samples, so no row of the DDA specification is left pending for the reasons below.
+This report lists the changes of `designs/dda.json` that were tried to close the binding rows of the DDA, with the runs that measured them. The sections up to Sizing of commit 940c525 used the open-loop ac bench and extraction without wire resistance. The section The loop through vnp uses the mended ac bench and RC extraction.
 
 ## Starting point
 
@@ -24,9 +24,9 @@ Each variant below was written as a copy of the record, turned into a netlist wi
 
 The runs with M9 as the only change show that the c mode is set by the ratio of the current densities of the mirror and M9, which also sets the systematic offset. A coordinate search then varied the tail width (at 8 um), M10, M9, Cc, Rz and the mirror width, with the least margin over the rows as its score. It ended at 38/8 um tails in 8 fingers, M10 of 136 um to 144 um, M9 of 80 um to 84 um, Cc of 19 x 19 um, a 10 um Rz and a 15 um mirror. The same tails in 4 fingers carried more current (GBW 60.7 MHz at ss_hot), and their c mode fell to 50.7 dB under mismatch at ss_cold, so the tails keep 8 fingers.
 
-## Current sizing
+## Sizing of commit 940c525
 
-The record now holds the result of the search, with a 144 um M10 and an 84 um M9. The run `signoff run signoff/dda.toml` gave the figures below after extraction, with the mismatch rows over 100 samples (offset) and 30 samples (CMRR) at each corner.
+The record held the result of the search, with a 144 um M10 and an 84 um M9. The run `signoff run signoff/dda.toml` gave the figures below after extraction, with the mismatch rows over 100 samples (offset) and 30 samples (CMRR) at each corner.
 
 | row | worst value | at | limit | margin |
 |---|---|---|---|---|
@@ -41,3 +41,80 @@ The record now holds the result of the search, with a 144 um M10 and an 84 um M9
 | cmrr_d_db | 58.4 dB | ss_hot | at least 55 | 3.4 dB |
 
 The project's own rows at sf and fs, 1.08 V, -40 C and 125 C are met as well, but the c mode there has the least margin of all: 55.8 dB at fs, 125 C, 1.08 V. The stretch row vos_sys_mv misses (2.35 mV at ss_hot against 2 mV), because the cancellation of the c mode needs the first-stage nodes apart. The tails keep only 35 mV over vdsat at ss_cold, less than the 50 mV of finding R12, and they are not at the gm/ID of about 17 that the plan gives them.
+
+## The loop through vnp
+
+The ac bench of commit 940c525 drove vpp open loop, so its path skipped the mirror's diode node, while the followers of the op and offset benches close the loop through vnp, whose drain sits on that node. The mended bench reads the loop gain of the followers through vnp and through vpn with a Tian probe, and the DDA is extracted with wire resistance (`parasitics = "rc"`). Each variant below was a copy of the record with its own netlist and GDS, run with `signoff sim CONFIG ac` on the RC-extracted layout at all 7 corners and at sf and fs, 1.08 V, -40 C and 125 C, where CONFIG is a copy of `signoff/dda.toml` that points at that netlist and GDS. Gain and GBW are the least values (at ss_hot), the phase margin the least (at ff_cold unless named).
+
+| change | gain (dB) | GBW (MHz) | PM (deg) | result |
+|---|---|---|---|---|
+| none (commit 940c525) | 53.0 | 53.0 | 44.3 | the phase margin misses; 56.9 deg on the schematic |
+| M9 58.8/0.35 um, mirror 10.5/0.35 um | 51.0 | 54.0 | 53.1 | the shorter M9 and mirror raise both poles |
+| M9 58.8/0.35 um, Cc 20 x 20 um | 51.4 | 49.3 | 57.1 | GBW misses |
+| as above, tails 40/8 um, mirror 15.8/0.5 um (d3) | 51.4 | 52.0 | 55.1 | every ac row met, with 0.1 deg; 69.3 deg on the schematic |
+| d3, spines 1 um apart in place of 0.3 um | 51.4 | 52.2 | 54.2 | the longer tracks cost more than the space saves |
+| d3, mirror 12/0.5 um | 51.4 | 51.6 | 55.5 | |
+| d3, mirror 12.6/0.4 um | 51.1 | 52.3 | 56.0 | |
+| d3, mirror 11.2/0.35 um (e1) | 51.0 | 52.5 | 56.5 | the c mode keeps 0.3 dB and the d mode 0.1 dB over 30 samples |
+| d3, mirror 8/0.25 um | 50.4 | 52.4 | 57.8 | gain keeps 0.4 dB |
+| e1, Rz 9 um | 51.0 | 50.6 | 57.4 | |
+| e1, Rz 11 um | 51.0 | 54.8 | 54.1 | the zero falls below the crossover |
+| e1, Rz 12 um | 51.0 | 57.7 | 45.4 at ss_cold | |
+| e1, M10 152 um | 50.5 | 52.5 | 57.3 | more second-stage current, less gain |
+| e1, M10 160 um | 50.1 | 52.4 | 58.2 | |
+
+Removing the extracted capacitors of one net at a time from the ff_cold netlist of d3, and running ngspice on it, ranked what the wiring costs: all of da 6.4 deg, all of db 4.5 deg, da to db 1.8 deg, da to vdd 1.6 deg, out to pb 1.4 deg, db to tn 1.2 deg. A 1 pF capacitor from pb to vdd gained 1.3 deg, and one from vcas to vss none. Most of the coupling was between the parallel Metal3 tracks of a row, which were stacked 0.3 um apart at the bottom of rows up to 6 um tall, and out ran beside pb in the bias row. The tracks are now spread over the height of each row, and the bias row puts vss between out and nc, ibias, vcas and pb.
+
+| layout change, same sizing | gain (dB) | GBW (MHz) | PM (deg) |
+|---|---|---|---|
+| e1, tracks spread, bias row reordered | 51.0 | 52.4 | 62.9 (from 56.5) |
+| d3, tracks spread, bias row reordered | 51.4 | 52.1 | 61.3 (from 55.1) |
+
+With the phase margin in hand, Cc went down to 19.5 x 19.5 um (54.3 MHz, 58.6 deg on d3). The c mode of CMRR then set the mirror length and M9: with the mirror at 0.5 um it missed at fs, 125 C, 1.08 V (52.6 dB over 30 samples), and at 0.4 um by one sample (54.4 dB). With the mirror at 0.38 um the c mode without mismatch moved with the width of M9 as below (`signoff sim CONFIG cmrr --samples 0`, extracted).
+
+| M9 width (um) | c at ss_cold (dB) | c at fs, 125 C, 1.08 V (dB) |
+|---|---|---|
+| 56 (mirror 0.375 um) | 60.6 | 53.1 |
+| 58.8 (mirror 0.375 um) | 58.1 | 56.8 |
+| 59.6 (mirror 0.38 um, w1) | 57.8 | 57.8 |
+
+The sizing v1 (mirror 12/0.375 um, M9 59.6/0.35 um, Cc 19.5 x 19.5 um) met every binding and `_skew_low` row over its samples (`signoff sim CONFIG cmrr`, `offset` and `op`): the c mode kept 56.4 dB at ss_cold and 56.5 dB at fs, 125 C, 1.08 V, and the d mode 60.1 dB at ss_hot. Its 375 nm gates put the finger centres off the 5 nm grid, which the kit's DRC deck found, so the generator now refuses a gate length that is not a multiple of 10 nm, and w1 has a 12.16/0.38 um mirror (its c mode without mismatch is within 0.3 dB of v1's). The tails of v1 kept 32 mV over vdsat at ss_cold and 34 mV at ss_hot (headroom study bench), so a common mode 50 mV below VDD/2 put them in triode: the own rows at VDD/2 - 50 mV and + 50 mV gave 45.7 dB (c), 49.7 dB (n), 50.6 dB (p) and 54.4 dB (d) over 30 samples, at ss_cold and ss_hot.
+
+The tails mirror the bias diode M11, so their vdsat is set by the current density of M11. Headroom was tried before the cancellation:
+
+| change from w1 | c at ss_cold, VDD/2 - 50 mV (dB) | tail margin at ss_cold (mV) | result |
+|---|---|---|---|
+| inputs 48/1 um | 45.9 | 31.6 | VGS of the inputs does not fall at ss_cold, and gain misses (49.5 dB) |
+| M11, M13, M10 and the tails twice as wide (y1) | 52.4 | 55.1 | the tails carry 10 % more current, PM 55.0 deg |
+| y1, Cc 20.5 x 20.5 um (y2) | 52.4 | 55.1 | PM 60.2 deg, GBW 56.0 MHz |
+| three times as wide, Cc 21 x 21 um | 53.0 | | the c mode at ss_cold falls to 55.5 dB at VDD/2 |
+
+The M9 width then balanced the c mode of y2 again: 57.4 dB and 56.1 dB at ss_cold and fs, 125 C, 1.08 V with M9 at 59.6 um, 56.6 dB and 58.3 dB at 60.8 um, and 56.9 dB and 57.3 dB at 60.24 um. Over its samples that sizing met every binding row, but the supply current reached 295 uA at ff_cold against 300 uA, so M10 went down to 272 um (281 uA). Less current in M9 moved the c mode again, and M9 followed it:
+
+| M9 width with M10 at 272 um (um) | c at ss_cold (dB) | c at fs, 125 C, 1.08 V (dB) | over 30 samples |
+|---|---|---|---|
+| 60.24 | 54.6 | 72.8 | |
+| 56.96 | 56.5 | 59.0 | |
+| 56.32 | 56.9 | 57.6 | c at fs, 125 C, 1.08 V missed by one sample (54.8 dB) |
+| 55.68 | 57.4 | 56.4 | |
+| 56.64 | 56.7 (from the two around it) | 58.3 (from the two around it) | every row met, c 55.2 dB at ss_cold and 56.5 dB at fs, 125 C, 1.08 V |
+
+Mismatch took about 1.1 dB off the c mode at ss_cold and about 2.8 dB at fs, 125 C, 1.08 V, so M9 was set to leave the second point 1.7 dB higher without mismatch.
+
+## Current sizing
+
+The record now has 80/8 um tails, a 16/4 um bias diode M11, an 8/4 um M13, a 272/4 um sink, a 12.16/0.38 um mirror, a 56.64/0.35 um M9, Cc of 20.5 x 20.5 um and a 10 um Rz. The run `signoff run signoff/dda.toml` at commit f6ff7d8 gave the figures below after RC extraction, with the mismatch rows over 100 samples (offset) and 30 samples (CMRR) at each corner, and ended with SIGNOFF PASS.
+
+| row | worst value | at | limit | margin |
+|---|---|---|---|---|
+| gain_db | 52.3 dB | ss_hot | at least 50 | 2.3 dB |
+| gbw_mhz | 55.9 MHz | ss_hot | at least 50 | 12 % |
+| pm_deg | 59.3 deg | ff_cold | at least 55 | 4.3 deg |
+| idd_ua | 281 uA | ff_cold | at most 300 | 6 % |
+| vos_sigma_mv | 2.02 mV | ff_hot | at most 3 | 3.4 dB |
+| cmrr_p_db | 58.9 dB | ss_cold | at least 55 | 3.9 dB |
+| cmrr_n_db | 57.9 dB | ss_cold | at least 55 | 2.9 dB |
+| cmrr_c_db | 55.2 dB | ss_cold | at least 55 | 0.2 dB |
+| cmrr_d_db | 57.5 dB | ss_hot | at least 55 | 2.5 dB |
+
+The `_skew_low` rows are met as well, the least being the c mode with 56.5 dB at fs, 125 C, 1.08 V. The margin rule of the plan (architecture, section Verification: 3 dB on dB rows, 5 deg on the phase margin, 10 % on MHz, uA and mV rows) is not met by gain (2.3 dB), phase margin (4.3 deg), current (6 %) and the c, n and d modes of CMRR (0.2 dB, 2.9 dB and 2.5 dB). The margin rows themselves are not built yet. The own rows at VDD/2 +- 50 mV gave 54.7 dB (p), 53.5 dB (n) and 50.8 dB (c) at ss_cold, 50 mV below, and 55.2 dB (d, met). They stay stretch rows, as the locked pending list takes no new row. The stretch row vos_sys_mv misses with 2.48 mV at ss_hot.
