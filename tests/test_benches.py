@@ -78,3 +78,15 @@ def test_closed_follower_at_the_crossover_matches_the_phase_margin(tmp_path):
     closed = sim.figures(sim.run(sim.bench_deck("tests/cases/follower.sp", corner, "cells/dda.spice", measure), tmp_path / "follower"), ["closed_db"])
     expected = -20 * math.log10(2 * math.sin(math.radians(loop["pm_vnp_deg"] / 2)))
     assert closed["closed_db"] == pytest.approx(expected, abs=0.3)
+
+
+def test_cmrr_common_mode_follows_dcm(tmp_path):
+    # signoff writes the parameters of a row's point after the deck, so the deck's own dcm=0 must give way to them
+    from ddasizer import sim
+
+    tt = next(corner for corner in sim.corners() if corner.name == "tt")
+    text = sim.bench_deck("benches/cmrr.sp", tt, "cells/dda.spice", ["op", "let vcm_v = v(vref)", "print vcm_v"])
+    for dcm, expected in ((None, 0.6), (0.05, 0.65), (-0.05, 0.55)):
+        deck = text if dcm is None else text.replace("\n.end\n", f"\n.param dcm={dcm}\n.end\n")
+        log = sim.run(deck, tmp_path / str(dcm))
+        assert sim.figures(log, ["vcm_v"])["vcm_v"] == pytest.approx(expected, abs=1e-6)

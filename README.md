@@ -52,7 +52,7 @@ The spines run from the left in the order vcas, pb, nc, ibias, tn, tp, vnn, vnp,
 
 Every port has a pin shape (10/2) inside its spine and a text (10/25) on it.
 
-`ddasizer centroid dda` reads the GDS alone. It extracts the wiring from GatPoly to Metal3 with KLayout, names each net by the port text on its spine, and takes the area-weighted centroid of the gates (GatPoly over Activ) on vpp, vpn, vnp and vnn. It finds m7, m8, m5 and m6 by their wiring: the mirror gates are on db, m7 has a diffusion on db and m8 one on da, and the tail gates are on ibias beside a diffusion on tp (m5) or tn (m6). The pairs vpp and vpn, vnp and vnn, vpp and vnp, m7 and m8, and m5 and m6 must each lie within 50 nm of each other, and a missing or unreadable layout or a group without gates fails. On the current layout every pair coincides (`ddasizer centroid dda`).
+`ddasizer centroid dda` reads the GDS alone. It extracts the wiring from GatPoly to Metal3 with KLayout, names each net by the port text on its spine, and takes the area-weighted centroid of the gates (GatPoly over Activ) on vpp, vpn, vnp and vnn. It finds m7, m8, m5 and m6 by their wiring: the mirror gates are on db, m7 has a diffusion on db and m8 one on da, and the tail gates are on ibias beside a diffusion on tp (m5) or tn (m6). The pairs vpp and vpn, vnp and vnn, vpp and vnp, m7 and m8, and m5 and m6 must each lie within 50 nm of each other, and a missing or unreadable layout or a group without gates fails. On the layout of commit f6ff7d8 `ddasizer centroid dda` prints every pair 0.0 nm apart.
 
 The kit's PCell library prints a warning that the Python package psutil is missing each time a PCell is drawn. The warning has no effect on the layout.
 
