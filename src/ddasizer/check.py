@@ -42,13 +42,6 @@ def passives(model):
     return [name for name, device in CELL.devices.items() if device.model == model]
 
 
-def read_bench(path):
-    path = Path(path)
-    if not path.is_file():
-        raise sim.SimulationError(f"{path}: no such bench")
-    return path.read_text()
-
-
 def fed_back(name, ports):
     """The input that a follower feeds back to, the one whose net differs from the other three."""
     nets = [ports[port] for port in INPUTS]
@@ -60,7 +53,7 @@ def fed_back(name, ports):
 
 def loop_loads(path):
     """Capacitance on out of each follower of the ac bench, by the input it feeds back to."""
-    text = read_bench(path)
+    text = sim.read_bench(path)
     loads = {}
     for name, ports in sim.instances(text, CELL):
         loop = fed_back(name, ports)
@@ -74,7 +67,7 @@ def loop_loads(path):
 
 def deck(record, corner, netlist, bench="benches/op.sp"):
     """The op bench with the node voltages and device currents printed, and the record's passives measured beside it."""
-    found = sim.instances(read_bench(bench), CELL)
+    found = sim.instances(sim.read_bench(bench), CELL)
     if len(found) != 1:
         raise sim.SimulationError(f"{bench}: {len(found)} instances of {CELL.name}, where the operating point needs one")
     name, ports = found[0]

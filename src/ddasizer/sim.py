@@ -85,12 +85,17 @@ def figures(log, names):
     return found
 
 
-def bench_deck(path, corner, netlist, lines=(), mismatch=False, seed=None, elements=()):
-    """A bench deck with the corner and the netlist after its title line, extra elements ahead of its .control block and extra lines at the end of it."""
+def read_bench(path):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path}: no such bench")
-    title, *body = path.read_text().splitlines()
+    return path.read_text()
+
+
+def bench_deck(path, corner, netlist, lines=(), mismatch=False, seed=None, elements=()):
+    """A bench deck with the corner and the netlist after its title line, extra elements ahead of its .control block and extra lines at the end of it."""
+    path = Path(path)
+    title, *body = read_bench(path).splitlines()
     if not title.strip() or title.lstrip().startswith(("*", ".", "+")):
         raise SimulationError(f"{path}: the first line must be the title of the deck")
     words = [line.strip().lower() for line in body]
