@@ -1,12 +1,15 @@
 PYTHON ?= python3
+WORKERS ?= $(shell nproc)
 VENV := build/venv
 BIN := $(VENV)/bin
 CELLS := dda
 DESIGNS := dda
 
-.PHONY: all install netlists layouts tables check centroid test unit signoff clean
+.PHONY: all install netlists layouts tables size cases check centroid test unit signoff clean
 
-all: install netlists layouts
+all: install tables
+	$(BIN)/ddasizer size dda --spec signoff/dda.limits.toml --load 0.5p --workers $(WORKERS) --out designs/dda.json
+	$(MAKE) netlists layouts
 	signoff sim signoff/dda.toml ac --corner tt
 
 $(BIN)/ddasizer: pyproject.toml
@@ -23,14 +26,24 @@ netlists: install
 layouts: install
 	$(foreach cell,$(CELLS),$(BIN)/ddasizer layout $(cell) &&) true
 
-unit: install
+unit: install tables
 	$(BIN)/python -m pytest -q
 
 tables: install
-	$(BIN)/ddasizer tables
+	$(BIN)/ddasizer tables --workers $(WORKERS)
+
+# the committed record must be what the sizer writes from the specification
+size: install tables
+	$(BIN)/ddasizer size dda --spec signoff/dda.limits.toml --load 0.5p --workers $(WORKERS) --out build/size/dda.json
+	cmp build/size/dda.json designs/dda.json
+
+# a second point of our own: a 1 pF load and 30 MHz, which the sizer must meet and reproduce
+cases: install tables
+	$(BIN)/ddasizer size dda --spec tests/cases/dda_1pf.limits.toml --load 1p --workers $(WORKERS) --out build/cases/dda_1pf.json --runs build/cases/runs/dda_1pf
+	cmp build/cases/dda_1pf.json tests/cases/dda_1pf.json
 
 check: install tables
-	$(foreach cell,$(CELLS),$(BIN)/ddasizer check $(cell) &&) true
+	$(foreach cell,$(CELLS),$(BIN)/ddasizer check $(cell) --listed tests/cases/check_misses.toml &&) true
 
 centroid: layouts
 	$(foreach cell,$(CELLS),$(BIN)/ddasizer centroid $(cell) &&) true
@@ -43,7 +56,7 @@ signoff: install layouts
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: unit check centroid signoff
+test: unit check size cases centroid signoff
 
 clean:
 	rm -rf build

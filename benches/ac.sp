@@ -1,19 +1,20 @@
 dda loop gain of the unity-gain followers closed through vnp and through vpn
 * tian probe in each loop: vt in series between out and the input, it into the input side
 vdd vdd 0 {vdd}
+.param ibias=10u cload=0.5p
 vref vref 0 {vdd/2}
 
-ibn vdd ibiasn dc 10u
+ibn vdd ibiasn dc {ibias}
 xn vref vref fbn vref outn ibiasn vdd 0 dda
 vtn fbn outn dc 0 ac 0
 itn 0 fbn dc 0 ac 0
-cln outn 0 0.5p
+cln outn 0 {cload}
 
-ibp vdd ibiasp dc 10u
+ibp vdd ibiasp dc {ibias}
 xp vref fbp vref vref outp ibiasp vdd 0 dda
 vtp fbp outp dc 0 ac 0
 itp 0 fbp dc 0 ac 0
-clp outp 0 0.5p
+clp outp 0 {cload}
 
 .control
 * voltage injection, then current injection

@@ -3,9 +3,10 @@ dda common-mode rejection of each port, of both ports and of the two ports in op
 * also closes the loop at dc through lfb, so out sits at vref plus the offset;
 * dcm moves the common mode of all four inputs off VDD/2
 vdd vdd 0 {vdd}
+.param ibias=10u cload=0.5p
 .param dcm=0
 vref vref 0 {vdd/2+dcm}
-ib vdd ibias dc 10u
+ib vdd ibias dc {ibias}
 vpp vpp vref dc 0 ac 0
 vpn vpn vref dc 0 ac 0
 vnp nsrc vref dc 0 ac 0
@@ -13,7 +14,7 @@ vnn vnn vref dc 0 ac 0
 xdut vpp vpn fb vnn out ibias vdd 0 dda
 lfb out fb 1e6
 cfb fb nsrc 1
-cl out 0 0.5p
+cl out 0 {cload}
 
 .control
 * differential gain of the p port, the reference of every mode

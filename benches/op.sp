@@ -1,10 +1,11 @@
 dda supply current at the operating point
 * ib is fed from vdd, so i(vdd) holds the bias current too
 vdd vdd 0 {vdd}
+.param ibias=10u cload=0.5p
 vref vref 0 {vdd/2}
-ib vdd ibias dc 10u
+ib vdd ibias dc {ibias}
 xdut vref vref out vref out ibias vdd 0 dda
-cl out 0 0.5p
+cl out 0 {cload}
 
 .control
 op

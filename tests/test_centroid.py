@@ -19,8 +19,9 @@ def test_written_quad_shares_one_centroid(record, tmp_path):
     path = tmp_path / "dda.gds"
     write(record, path)
     centroids = centroid.gate_centroids(path)
+    gate = record["devices"]["m1"]["w_um"] * record["devices"]["m1"]["l_um"]
     for net in ("vpp", "vpn", "vnp", "vnn"):
-        assert centroids[net][2] == pytest.approx(48 * 2)
+        assert centroids[net][2] == pytest.approx(gate)
     assert all(row["pass"] for row in centroid.compare(centroids))
     assert main(["centroid", "dda", "--gds", str(path)]) == 0
 
@@ -102,12 +103,12 @@ def test_written_mirror_and_tails_share_centroids(record, written, capsys):
 
 
 def test_broken_mirror_order_on_the_gds_is_caught(record, tmp_path, monkeypatch, capsys):
-    # both mirror rows in the same order, so its two devices part along x
+    # every m7 unit left of every m8 unit in both rows, so the two devices part along x
     placed = dda.two_rows
 
     def broken(pair, ng):
         first, _ = placed(pair, ng)
-        return [first, first]
+        return [sorted(first), sorted(first)]
 
     monkeypatch.setattr(dda, "two_rows", broken)
     path = tmp_path / "mirror.gds"

@@ -31,6 +31,16 @@ from ddasizer.tables import Table
         ("idd_ua", 90.1, 100.0, True),
         ("vos_sigma_mv", 1.26, 1.0, False),
         ("vos_sigma_mv", 0.76, 1.0, True),
+        ("cmrr_c_db", 82.9, 80.0, True),
+        ("cmrr_c_db", 83.1, 80.0, False),
+        ("cmrr_c_db", 77.1, 80.0, True),
+        ("cmrr_c_db", 76.9, 80.0, False),
+        ("cmrr_p_db", 62.9, 60.0, True),
+        ("cmrr_p_db", 56.9, 60.0, False),
+        ("cmrr_n_db", 57.1, 60.0, True),
+        ("cmrr_n_db", 63.1, 60.0, False),
+        ("cmrr_d_db", 69.9, 67.0, True),
+        ("cmrr_d_db", 63.9, 67.0, False),
     ],
 )
 def test_tolerance_edges(figure, predicted, simulated, good):
@@ -78,8 +88,9 @@ def test_prediction_at_tt_with_the_small_tables(tmp_path):
     tt = [corner for corner in sim.corners() if corner.name == "tt"]
     rows = check.run(record, "cells/dda.spice", table_dir="tests/cases/gmid", runs_dir=tmp_path, corners=tt, samples=20)
     loops = {f"{figure}_{loop}_{unit}" for loop in ("vnp", "vpn") for figure, unit in (("gain", "db"), ("gbw", "mhz"), ("pm", "deg"))}
+    modes = {f"cmrr_{mode}_db" for mode in "pncd"}
     assert [row["figure"] for row in rows] == list(check.TOLERANCE)
-    assert set(check.TOLERANCE) == loops | {"idd_ua", "vos_sigma_mv"}
+    assert set(check.TOLERANCE) == loops | modes | {"idd_ua", "vos_sigma_mv"}
     assert all(row["pass"] for row in rows), rows
 
 
@@ -155,7 +166,7 @@ def test_garbled_spice_value_fails(text):
 
 
 def test_loads_of_the_ac_bench_are_read():
-    assert check.loop_loads("benches/ac.sp") == pytest.approx({"vnp": 0.5e-12, "vpn": 0.5e-12})
+    assert check.loop_loads("benches/ac.sp") == pytest.approx({"vnp": 0.5e-12, "vpn": 0.5e-12}, rel=1e-9, abs=0)
 
 
 AC = Path("benches/ac.sp").read_text()
@@ -167,13 +178,81 @@ AC = Path("benches/ac.sp").read_text()
         (AC.replace("xp vref fbp vref vref outp", "xp vref vref vref vref outp"), "no single input is fed back"),
         (AC.replace("xp vref fbp vref vref outp", "xp vref vref fbp vref outp"), "two followers through vnp"),
         ("\n".join(line for line in AC.splitlines() if not line.startswith("xp ")), "followers through vnp, where"),
-        (AC.replace("cln outn 0 0.5p", "cln outn 0 half"), "not a number"),
+        (AC.replace(".param ibias=10u cload=0.5p", ".param ibias=10u cload=half"), "not a number"),
         (AC.replace("xn vref vref fbn vref outn ibiasn vdd 0 dda", "xn vref vref fbn vref outn ibiasn vdd dda"), "7 nets for the 8 ports"),
     ],
 )
 def test_garbled_ac_bench_fails(tmp_path, text, message):
     with pytest.raises(sim.SimulationError, match=message):
         check.loop_loads(bench(tmp_path, text))
+
+
+PARAMETERS = """deck with a load parameter
+.param ibias=10u cload=0.5p
+.param cload = 2p
++ ccomp=1p
+cl out 0 {cload}
+cx 0 out {ccomp}
+cy out x 7p
+.control
+.param cload=9p
+.endc
+.end
+"""
+
+
+def test_parameters_of_a_deck():
+    assert sim.parameters(PARAMETERS) == {"ibias": "10u", "cload": "2p", "ccomp": "1p"}
+    assert sim.parameters(PARAMETERS.replace(".param cload = 2p\n", ".param\n")) == {"ibias": "10u", "cload": "0.5p", "ccomp": "1p"}
+
+
+def test_load_is_taken_from_the_last_param_line():
+    assert sim.capacitance_to_ground(PARAMETERS, "out") == pytest.approx(3e-12, rel=1e-9, abs=0)
+    assert sim.capacitance_to_ground(PARAMETERS, "x") == 0.0
+    with pytest.raises(sim.SimulationError, match=r"cl: \{cout\} names no .param of the deck"):
+        sim.capacitance_to_ground(PARAMETERS.replace("{cload}", "{cout}"), "out")
+
+
+@pytest.mark.parametrize("params, farads", [(None, 0.5e-12), ({"cload": "1p"}, 1e-12)])
+def test_params_override_the_bench_in_ngspice(tmp_path, params, farads):
+    tt = next(corner for corner in sim.corners() if corner.name == "tt")
+    text = sim.bench_deck("benches/op.sp", tt, "cells/dda.spice", ["let cload_f = @cl[capacitance]", "print cload_f"], params=params)
+    lines = text.splitlines()
+    if params:
+        assert lines.index(".param cload=1p") > lines.index(".param ibias=10u cload=0.5p")
+    assert sim.capacitance_to_ground(text, "out") == pytest.approx(farads, rel=1e-9, abs=0)
+    assert sim.figures(sim.run(text, tmp_path / "op"), ["cload_f"])["cload_f"] == pytest.approx(farads, rel=1e-6, abs=0)
+
+
+def test_cmrr_bench_is_read():
+    assert check.cmrr_setup("benches/cmrr.sp") == pytest.approx((0.5e-12, 10.0), rel=1e-9, abs=0)
+
+
+CMRR = Path("benches/cmrr.sp").read_text()
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (CMRR.replace("xdut vpp vpn fb vnn", "xdut vpp vpp fb vnn"), "shares a net between its inputs"),
+        (CMRR.replace("xdut ", "* xdut "), "0 instances of dda"),
+        (CMRR.replace("ac lin 1 10 10", "ac lin 1 100 100", 1), "one and the same frequency"),
+        (CMRR.replace("ac lin 1 10 10", "ac dec 10 1 100"), "one and the same frequency"),
+        (CMRR.replace("ac lin 1 10 10", "op"), "one and the same frequency"),
+        (re.sub(r"^cl out 0 .*$", "cl out 0 half", CMRR, flags=re.M), "not a number"),
+    ],
+)
+def test_garbled_cmrr_bench_fails(tmp_path, text, message):
+    with pytest.raises(sim.SimulationError, match=message):
+        check.cmrr_setup(bench(tmp_path, text))
+
+
+def test_cmrr_bench_without_a_mode_stops_the_check(tmp_path, capsys):
+    for name in ("op.sp", "ac.sp", "offset.sp"):
+        (tmp_path / name).write_text(Path("benches", name).read_text())
+    (tmp_path / "cmrr.sp").write_text(CMRR.replace("print cmrr_d_db", ""))
+    assert main(["check", "dda", "--benches", str(tmp_path), "--tables", "tests/cases/gmid", "--out", str(tmp_path / "dda.json")]) == 1
+    assert "no value for cmrr_d_db" in capsys.readouterr().err
 
 
 def test_op_bench_needs_one_follower(tmp_path, record):
@@ -187,7 +266,7 @@ def test_op_bench_needs_one_follower(tmp_path, record):
 
 
 def test_missing_bench_stops_the_check(tmp_path, capsys):
-    for name in ("op.sp", "offset.sp"):
+    for name in ("op.sp", "offset.sp", "cmrr.sp"):
         (tmp_path / name).write_text(Path("benches", name).read_text())
     assert main(["check", "dda", "--benches", str(tmp_path)]) == 1
     assert "ac.sp: no such bench" in capsys.readouterr().err
@@ -204,3 +283,43 @@ def test_runs_are_bounded_by_counts():
     tt = next(corner for corner in sim.corners() if corner.name == "tt")
     assert ".option itl1=100 itl2=50 itl4=10" in sim.header(tt)
     assert sim.HUNG_S >= 3600
+
+
+def comparison(corner, figure, good):
+    return {"corner": corner, "figure": figure, "predicted": 1.0, "simulated": 1.0, "error": 0.0, "tolerance": check.TOLERANCE[figure], "pass": good}
+
+
+def test_listed_miss_does_not_fail_and_an_unlisted_one_does():
+    rows = [comparison("ff_hot", "cmrr_c_db", False), comparison("tt", "cmrr_c_db", False), comparison("tt", "idd_ua", True)]
+    failed = check.verdicts(rows, {("ff_hot", "cmrr_c_db"): "near a null"})
+    assert [row["verdict"] for row in rows] == ["listed miss", "MISS", "ok"]
+    assert failed == [rows[1]]
+
+
+def test_listed_miss_that_passes_fails_so_the_list_stays_true():
+    rows = [comparison("ff_hot", "cmrr_c_db", True)]
+    assert check.verdicts(rows, {("ff_hot", "cmrr_c_db"): "near a null"}) == rows
+    with pytest.raises(check.ListError, match="ss_cold cmrr_c_db"):
+        check.verdicts(rows, {("ss_cold", "cmrr_c_db"): "names no run"})
+
+
+@pytest.mark.parametrize(
+    "text, words",
+    [
+        ("[[miss]]\ncorner = \"ff_hot\"\nfigure = \"cmrr_c_db\"\n", "needs exactly corner, figure and reason"),
+        ("[[miss]]\ncorner = \"ff_hot\"\nfigure = \"cmrr_x_db\"\nreason = \"r\"\n", "is not a figure of the check"),
+        ("[[miss]]\ncorner = \"ff_hot\"\nfigure = \"cmrr_c_db\"\nreason = \" \"\n", "reason: empty"),
+        ("[[miss\n", "not a list of known misses"),
+    ],
+)
+def test_garbled_list_of_misses_fails(tmp_path, text, words):
+    path = tmp_path / "misses.toml"
+    path.write_text(text)
+    with pytest.raises(check.ListError, match=words):
+        check.listed(path)
+    with pytest.raises(check.ListError, match="no such list"):
+        check.listed(tmp_path / "absent.toml")
+
+
+def test_committed_list_of_misses_reads():
+    assert all(reason for reason in check.listed("tests/cases/check_misses.toml").values())

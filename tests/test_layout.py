@@ -85,7 +85,7 @@ def test_well_ring_closed_around_mirror(record, gds):
     _, drawing = render(record)
     ntap = (region(layout, "activ") & region(layout, "nwell")) - region(layout, "psd")
     mirror = [(x, y) for name, x, y, _ in drawing.fingers if name in ("m7", "m8")]
-    assert len(mirror) == 8
+    assert len(mirror) == record["devices"]["m7"]["ng"] + record["devices"]["m8"]["ng"]
     assert closed_around(ntap, mirror)
 
 

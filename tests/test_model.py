@@ -5,7 +5,9 @@ import numpy as np
 import pytest
 
 from ddasizer import model, sim
+from ddasizer.model.loop import common_mode
 from ddasizer.tables import Table
+from ddasizer.topology import Cell, nmos, pmos
 
 
 def tt():
@@ -61,6 +63,74 @@ def test_cmrr_modes_follow_the_budget():
     assert model.cmrr_systematic("d", 10, 300e-6, 100e3, 0.1) == math.inf
     with pytest.raises(ValueError):
         model.cmrr_systematic("q", 10, 300e-6, 100e3, 0.1)
+
+
+# reduced DDA of round values: the quad, tails whose gates sit at vss, the mirror, M9 and a sink
+FIRST_STAGE = Cell(
+    "first_stage",
+    ("vpp", "vpn", "vnp", "vnn", "out", "vdd", "vss"),
+    {
+        "m1": nmos("da", "vpp", "tp"),
+        "m2": nmos("db", "vpn", "tp"),
+        "m3": nmos("db", "vnp", "tn"),
+        "m4": nmos("da", "vnn", "tn"),
+        "m5": nmos("tp", "vss", "vss"),
+        "m6": nmos("tn", "vss", "vss"),
+        "m7": pmos("db", "db", "vdd"),
+        "m8": pmos("da", "db", "vdd"),
+        "m9": pmos("out", "da", "vdd"),
+        "m10": nmos("out", "vss", "vss"),
+    },
+)
+
+
+def conductances(gm, gds, gmb=0.0):
+    return dict(gm=gm, gmb=gmb, gds=gds, cgg=0.0, cgs=0.0, cgd=0.0, cdd=0.0, cdg=0.0)
+
+
+def first_stage(gds_da, gds_db):
+    inputs = {name: conductances(200e-6, gds_da if name in ("m1", "m4") else gds_db, 40e-6) for name in ("m1", "m2", "m3", "m4")}
+    others = {"m5": conductances(0.0, 2e-6), "m6": conductances(0.0, 2e-6), "m7": conductances(100e-6, 1e-6), "m8": conductances(100e-6, 1e-6)}
+    return inputs | others | {"m9": conductances(1e-3, 10e-6), "m10": conductances(1e-3, 10e-6)}
+
+
+@pytest.mark.parametrize(
+    "gds_da, gds_db, by_hand",
+    [
+        # gm1 = 200 uS, gmb = 40 uS (eta 0.2), tails of 2 uS, gm7 = gm8 = 100 uS, gds7 = gds8 = 1 uS.
+        # g1 = 1 + 2 x 1.00 = 3 uS and A1 = 200 / 3 = 66.67. A common step of 1 V lifts both tails by
+        # 1 / 1.2 = 0.8333 V, so they draw 2 x 2 uS x 0.8333 V = 3.333 uA more, half of it through db,
+        # which falls by 1.667 uA / 100 uS = 16.67 mV and takes da along (mirror part). The inputs on da
+        # draw 2 x 0.01 uS x 0.8333 V = 16.67 nA less than those on db, which lifts da by 16.67 nA / 3 uS
+        # = 5.556 mV. da moves by -11.11 mV, so CMRR_c = 66.67 / 0.01111 = 6000, 75.56 dB.
+        (1.00e-6, 0.99e-6, 75.56),
+        # swapped: g1 = 2.98 uS and A1 = 67.11; the inputs on da now draw 16.67 nA more, which lowers da
+        # by 16.67 nA / 2.98 uS = 5.593 mV more, to -22.26 mV, so CMRR_c = 67.11 / 0.02226 = 3015, 69.59 dB
+        (0.99e-6, 1.00e-6, 69.59),
+    ],
+)
+def test_cmrr_imbalance_by_hand(gds_da, gds_db, by_hand):
+    g1 = 1e-6 + 2 * gds_da
+    imbalance = 2 * (gds_da - gds_db) / 200e-6
+    relation = {mode: 20 * math.log10(model.cmrr_systematic(mode, 200e-6 / g1, 100e-6, 1 / 2e-6, 0.2, imbalance)) for mode in "pnc"}
+    assert relation["c"] == pytest.approx(by_hand, abs=0.01)
+    assert relation["p"] == relation["n"] == pytest.approx(by_hand + 6.02, abs=0.01)
+
+    # the hand calculation drops terms of order gds/gm and g_t/gm, about 1 % each
+    network = common_mode(FIRST_STAGE, first_stage(gds_da, gds_db), {}, {}, 0.5e-12)
+    assert network["c"] == pytest.approx(by_hand, abs=0.3)
+    assert network["p"] == pytest.approx(network["c"] + 6.02, abs=0.01)
+    assert network["n"] == pytest.approx(network["c"] + 6.02, abs=0.01)
+    assert network["d"] > 150
+
+
+def test_cmrr_modes_of_the_network_and_the_relation_agree():
+    network = common_mode(FIRST_STAGE, first_stage(1e-6, 1e-6), {}, {}, 0.5e-12)
+    assert sorted(network) == sorted("pncd")
+    for mode in network:
+        model.cmrr_systematic(mode, 200 / 3, 100e-6, 1 / 2e-6, 0.2)
+    with pytest.raises(ValueError, match="unknown CMRR mode"):
+        model.cmrr_systematic("pn", 200 / 3, 100e-6, 1 / 2e-6, 0.2, 1e-4)
 
 
 def test_offset_budget_by_hand():

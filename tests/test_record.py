@@ -1,10 +1,11 @@
+import json
 import os
 import re
 from pathlib import Path
 
 import pytest
 
-from ddasizer.record import LIMITS, RecordError, load
+from ddasizer.record import LIMITS, RecordError, dumps, load
 
 DESIGN = "designs/dda.json"
 
@@ -159,3 +160,19 @@ def test_limits_are_the_kits(record):
     assert LIMITS["rppd"]["l_um"] == (micron(parameters["rppd_minL"]), micron(parameters["rppd_maxL"]))
     assert LIMITS["cap_cmim"]["w_um"][0] == micron(parameters["cmim_minLW"]) == parameters["Mim_a"]
     assert LIMITS["cap_cmim"]["area_um2"] == (parameters["Mim_f"], parameters["Mim_g"])
+
+
+def test_design_is_written_as_it_reads():
+    text = Path(DESIGN).read_text()
+    assert dumps(json.loads(text)) == text
+
+
+def test_sizing_block_round_trips(record, tmp_path):
+    record["sizing"] = {"margin_db": [1.5, -0.25], "knobs": {"l_m1": 2.0, "gm_id_m1": 12.5}, "spec": "signoff/dda.limits.toml"}
+    text = dumps(record)
+    assert json.loads(text) == record
+    assert text.count('"model"') == len(record["devices"]) == len([line for line in text.splitlines() if '"model"' in line])
+
+    path = tmp_path / "dda.json"
+    path.write_text(text)
+    assert load(path)["sizing"] == record["sizing"]

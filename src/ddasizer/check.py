@@ -1,11 +1,13 @@
 import json
+import re
 import statistics
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import files, sim
 from .model import follower, follower_figures, offset_sigma as pelgrom_sigma
-from .model.loop import INPUTS
+from .model.loop import INPUTS, MODES, common_mode
 from .tables import PER_WIDTH, VGS, Table
 from .topology import CELLS
 
@@ -19,8 +21,14 @@ TOLERANCE = {
     "pm_vpn_deg": ("deg", 8.0),
     "idd_ua": ("relative", 0.10),
     "vos_sigma_mv": ("relative", 0.25),
+    "cmrr_p_db": ("dB", 3.0),
+    "cmrr_n_db": ("dB", 3.0),
+    "cmrr_c_db": ("dB", 3.0),
+    "cmrr_d_db": ("dB", 3.0),
 }
 LOOPS = ("vnp", "vpn")
+LOOP_FIGURES = tuple(f"{figure}_{loop}_{unit}" for loop in LOOPS for figure, unit in (("gain", "db"), ("gbw", "mhz"), ("pm", "deg")))
+CMRR_FIGURES = tuple(f"cmrr_{mode}_db" for mode in MODES)
 SAMPLES = 50
 # sigma(dVT) = A / sqrt(W L) of the kit's mismatch library, in V um
 PELGROM = {"sg13_lv_nmos": 3.9e-3, "sg13_lv_pmos": 2.2e-3}
@@ -61,6 +69,24 @@ def loop_loads(path):
     if sorted(loads) != sorted(LOOPS):
         raise sim.SimulationError(f"{path}: followers through {' '.join(sorted(loads)) or 'no input'}, where {' '.join(LOOPS)} are checked")
     return loads
+
+
+def cmrr_setup(path):
+    """Capacitance on out and the ac frequency of the cmrr bench, which drives each input from its own source."""
+    text = sim.read_bench(path)
+    found = sim.instances(text, CELL)
+    if len(found) != 1:
+        raise sim.SimulationError(f"{path}: {len(found)} instances of {CELL.name}, where the cmrr bench needs one")
+    name, ports = found[0]
+    if len({ports[port] for port in INPUTS}) != len(INPUTS):
+        raise sim.SimulationError(f"{path}: {name} shares a net between its inputs ({' '.join(ports[port] for port in INPUTS)})")
+
+    sweeps = re.findall(r"^\s*ac\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.M | re.I)
+    points = {(kind.lower(), sim.value(count), sim.value(start), sim.value(stop)) for kind, count, start, stop in sweeps}
+    if len(points) != 1 or any(kind != "lin" or count != 1 or start != stop for kind, count, start, stop in points):
+        raise sim.SimulationError(f"{path}: needs every ac analysis at one and the same frequency")
+    (_, _, frequency, _), = points
+    return sim.capacitance_to_ground(text, ports["out"]), frequency
 
 
 def deck(record, corner, netlist, bench="benches/op.sp"):
@@ -148,7 +174,7 @@ def small_signal(tables, record, name, voltages, current):
     return {quantity: table.look(quantity, size["l_um"], vgs, vds, vsb) * (size["w_um"] if quantity in PER_WIDTH else 1.0) for quantity in SMALL_SIGNAL}
 
 
-def predict(record, tables, voltages, currents, values, loads):
+def predict(record, tables, voltages, currents, values, loads, cmrr):
     mos = {name: small_signal(tables, record, name, voltages, currents[name]) for name, _ in transistors()}
     capacitors = {name: values[f"{name}_f"] for name in passives("cap_cmim")}
     resistors = {name: (values[f"{name}_ohm"], values[f"{name}_body_f"]) for name in passives("rppd")}
@@ -157,6 +183,9 @@ def predict(record, tables, voltages, currents, values, loads):
         network = follower(CELL, mos, capacitors, resistors, loads[loop], loop)
         gain, unity, margin = follower_figures(network, loop)
         predicted.update({f"gain_{loop}_db": gain, f"gbw_{loop}_mhz": unity / 1e6, f"pm_{loop}_deg": margin})
+    load, frequency = cmrr
+    modes = common_mode(CELL, mos, capacitors, resistors, load, frequency)
+    predicted.update({f"cmrr_{mode}_db": value for mode, value in modes.items()})
 
     # Pelgrom budget of the four inputs and the mirror, with gm/ID at the simulated currents
     def pelgrom(name):
@@ -183,6 +212,7 @@ def compare(figure, predicted, simulated):
 def run(record, netlist, table_dir="build/gmid", runs_dir="build/check/runs", corners=None, samples=SAMPLES, benches="benches"):
     benches = Path(benches)
     loads = loop_loads(benches / "ac.sp")
+    cmrr = cmrr_setup(benches / "cmrr.sp")
     mos = [name for name, _ in transistors()]
     names = [f"{node}_v" for node in NODES] + ["idd_ua"] + [f"{name}_id" for name in mos]
     names += [f"{name}_f" for name in passives("cap_cmim")] + [f"{name}_{unit}" for name in passives("rppd") for unit in ("ohm", "body_f")]
@@ -191,11 +221,13 @@ def run(record, netlist, table_dir="build/gmid", runs_dir="build/check/runs", co
         tables = {model: Table(Path(table_dir) / f"{model}_{corner.name}.npz") for model in ("sg13_lv_nmos", "sg13_lv_pmos")}
         values = sim.figures(sim.run(deck(record, corner, netlist, benches / "op.sp"), Path(runs_dir) / corner.name / "op"), names)
         ac = sim.bench_deck(benches / "ac.sp", corner, netlist)
-        values.update(sim.figures(sim.run(ac, Path(runs_dir) / corner.name / "ac"), [figure for figure in TOLERANCE if figure.endswith(("_db", "_mhz", "_deg"))]))
+        values.update(sim.figures(sim.run(ac, Path(runs_dir) / corner.name / "ac"), LOOP_FIGURES))
+        common = sim.bench_deck(benches / "cmrr.sp", corner, netlist)
+        values.update(sim.figures(sim.run(common, Path(runs_dir) / corner.name / "cmrr"), CMRR_FIGURES))
         voltages = {node: values[f"{node}_v"] for node in NODES if node != "fb"}
         voltages["vss"] = 0.0
         currents = {name: values[f"{name}_id"] for name in mos}
-        predicted = predict(record, tables, voltages, currents, values, loads)
+        predicted = predict(record, tables, voltages, currents, values, loads, cmrr)
         values["vos_sigma_mv"] = offset_sigma(corner, netlist, runs_dir, samples, bench=benches / "offset.sp")
         for figure in TOLERANCE:
             error, good = compare(figure, predicted[figure], values[figure])
@@ -203,10 +235,49 @@ def run(record, netlist, table_dir="build/gmid", runs_dir="build/check/runs", co
     return rows
 
 
+class ListError(Exception):
+    pass
+
+
+def listed(path):
+    """The known misses of a list file, as {(corner, figure): reason}; a missing or garbled list fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ListError(f"{path}: no such list of known misses")
+    try:
+        entries = tomllib.loads(path.read_text()).get("miss", [])
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ListError(f"{path}: not a list of known misses ({error})") from None
+    found = {}
+    for index, entry in enumerate(entries if isinstance(entries, list) else [None]):
+        if not isinstance(entry, dict) or set(entry) != {"corner", "figure", "reason"}:
+            raise ListError(f"{path}: miss[{index}]: needs exactly corner, figure and reason")
+        if entry["figure"] not in TOLERANCE:
+            raise ListError(f"{path}: miss[{index}].figure: {entry['figure']!r} is not a figure of the check")
+        if not str(entry["reason"]).strip():
+            raise ListError(f"{path}: miss[{index}].reason: empty")
+        found[(entry["corner"], entry["figure"])] = entry["reason"]
+    return found
+
+
+def verdicts(rows, known):
+    """Each row's verdict: ok, MISS, a listed miss, or a listed miss that now passes, which fails too so the list stays true."""
+    for row in rows:
+        key = (row["corner"], row["figure"])
+        if key in known:
+            row["verdict"] = "listed miss" if not row["pass"] else "LISTED, NOW WITHIN"
+        else:
+            row["verdict"] = "ok" if row["pass"] else "MISS"
+    unknown = set(known) - {(row["corner"], row["figure"]) for row in rows}
+    if unknown:
+        raise ListError(f"a listed miss names no comparison of the run: {' '.join(f'{corner} {figure}' for corner, figure in sorted(unknown))}")
+    return [row for row in rows if row["verdict"] in ("MISS", "LISTED, NOW WITHIN")]
+
+
 def report(rows, stream):
     print(f"{'corner':<8} {'figure':<12} {'predicted':>10} {'simulated':>10} {'error':>8} {'tolerance':>10}  verdict", file=stream)
     for row in rows:
-        verdict = "ok" if row["pass"] else "MISS"
+        verdict = row.get("verdict", "ok" if row["pass"] else "MISS")
         print(f"{row['corner']:<8} {row['figure']:<12} {row['predicted']:>10.3f} {row['simulated']:>10.3f} {shown(row['error'], row['tolerance']):>8} {shown(row['tolerance'][1], row['tolerance']):>10}  {verdict}", file=stream)
     print(file=stream)
     print(f"{'figure':<12} {'largest error':>13}  {'at':<8} predicted", file=stream)

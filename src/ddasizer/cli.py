@@ -27,7 +27,7 @@ def main(argv=None):
     write_layout.add_argument("--out", help="GDS to write (default build/gds/CELL.gds)")
 
     build_tables = commands.add_parser("tables", help="sweep the kit's MOS devices with ngspice into gm/ID tables")
-    build_tables.add_argument("--corners", help="comma-separated corner names (default every corner of the specification)")
+    build_tables.add_argument("--corners", help="comma-separated corner names (default every corner of the specification, and sf and fs at the lowest supply and both temperature extremes)")
     build_tables.add_argument("--lengths", help="comma-separated gate lengths in um (default the full axis)")
     build_tables.add_argument("--vsb", help="comma-separated source-bulk voltages (default the full axis)")
     build_tables.add_argument("--out", default="build/gmid", help="folder of the tables")
@@ -41,6 +41,17 @@ def main(argv=None):
     check_cell.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
     check_cell.add_argument("--benches", default="benches", help="folder of the ac, op and offset benches")
     check_cell.add_argument("--out", help="comparisons to write (default build/check/CELL.json)")
+    check_cell.add_argument("--listed", help="known misses, each with its reason, that are printed and do not fail the check")
+
+    size_cell = commands.add_parser("size", help="size a cell to its specification with the model and ngspice")
+    size_cell.add_argument("cell", choices=sorted(CELLS))
+    size_cell.add_argument("--spec", help="specification (default signoff/CELL.limits.toml)")
+    size_cell.add_argument("--load", help="load capacitance on out, for example 0.5p")
+    size_cell.add_argument("--out", help="sizing record to write (default build/size/CELL.json)")
+    size_cell.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
+    size_cell.add_argument("--benches", default="benches", help="folder of the ac, op, offset and cmrr benches")
+    size_cell.add_argument("--runs", default="build/size/runs", help="folder of the ngspice runs")
+    size_cell.add_argument("--workers", type=int, default=2, help="ngspice processes at a time")
 
     centroid_cell = commands.add_parser("centroid", help="compare the gate centroids of the matched pairs on the GDS")
     centroid_cell.add_argument("cell", choices=sorted(CELLS))
@@ -51,6 +62,8 @@ def main(argv=None):
         return tables_command(arguments)
     if arguments.command == "centroid":
         return centroid_command(arguments)
+    if arguments.command == "size":
+        return size_command(arguments)
     record_path = arguments.record or f"designs/{arguments.cell}.json"
     try:
         record = load(record_path)
@@ -100,7 +113,7 @@ def axis(option, text, low, high):
 
 
 def tables_command(arguments):
-    from . import sim, tables
+    from . import passives, sim, tables
 
     try:
         if arguments.workers < 1:
@@ -109,6 +122,7 @@ def tables_command(arguments):
         lengths = axis("--lengths", arguments.lengths, *LIMITS["sg13_lv_nmos"]["l_um"]) if arguments.lengths else tables.LENGTHS
         vsb = axis("--vsb", arguments.vsb, 0.0, max(tables.VDS)) if arguments.vsb else tables.VSB
         corners = sim.corners()
+        corners += sim.stress_points(corners)
         if arguments.corners:
             wanted = arguments.corners.split(",")
             unknown = sorted(set(wanted) - {corner.name for corner in corners})
@@ -116,13 +130,44 @@ def tables_command(arguments):
                 raise Refused(f"unknown corner {' '.join(unknown)}")
             corners = [corner for corner in corners if corner.name in wanted]
         written = tables.build(corners, out_dir=arguments.out, runs_dir=f"{arguments.out}/runs", workers=arguments.workers, lengths=lengths, vsb=vsb, force=arguments.force)
+        written += passives.build(corners, out_dir=arguments.out, runs_dir=f"{arguments.out}/runs")
     except (Refused, tables.FullerTable, files.OutputError) as error:
         print(f"ddasizer: {error}", file=sys.stderr)
         return 2
-    except (sim.SimulationError, tables.TableError) as error:
+    except (sim.SimulationError, tables.TableError, passives.PassiveError) as error:
         print(f"ddasizer: {error}", file=sys.stderr)
         return 1
     print(f"ddasizer: wrote {len(written)} tables in {arguments.out}")
+    return 0
+
+
+def size_command(arguments):
+    from . import passives, record, sim, size, spec, tables
+
+    out = Path(arguments.out or f"build/size/{arguments.cell}.json")
+    try:
+        if arguments.workers < 1:
+            raise Refused(f"--workers: {arguments.workers} is not a count of processes (at least 1)")
+        wanted = spec.load(arguments.spec or f"signoff/{arguments.cell}.limits.toml")
+        load = spec.load_farads(arguments.load)
+        files.writable(out.parent)
+        files.writable(arguments.runs)
+        command = f"ddasizer size {arguments.cell} --spec {wanted.path} --load {arguments.load}"
+        sized, _ = size.run(wanted, load, table_dir=arguments.tables, benches=arguments.benches, runs_dir=arguments.runs, workers=arguments.workers, stream=sys.stdout, command=command)
+        record.check(sized, out)
+        files.write_text(out, record.dumps(sized))
+    except (Refused, spec.SpecError, files.OutputError, record.RecordError) as error:
+        print(f"ddasizer: size: {error}", file=sys.stderr)
+        return 2
+    except size.Unmet as unmet:
+        for line in unmet.lines:
+            print(f"ddasizer: size: can't meet {line}", file=sys.stderr)
+        print(f"ddasizer: size: the specification can't be met; {out} was not written", file=sys.stderr)
+        return 3
+    except (sim.SimulationError, tables.TableError, passives.PassiveError, size.SizingError) as error:
+        print(f"ddasizer: size: {error}", file=sys.stderr)
+        return 1
+    print(f"ddasizer: wrote {out}")
     return 0
 
 
@@ -156,18 +201,21 @@ def check_command(arguments, record):
     out = Path(arguments.out or f"build/check/{arguments.cell}.json")
     try:
         files.writable(out.parent)
+        known = check.listed(arguments.listed) if arguments.listed else {}
         rows = check.run(record, netlist, table_dir=arguments.tables, benches=arguments.benches)
+        failed = check.verdicts(rows, known)
         check.report(rows, sys.stdout)
         check.save(rows, out)
-    except files.OutputError as error:
+    except (files.OutputError, check.ListError) as error:
         print(f"ddasizer: check: {error}", file=sys.stderr)
         return 2
     except (sim.SimulationError, tables.TableError, ValueError) as error:
         print(f"ddasizer: check: {error}", file=sys.stderr)
         return 1
-    misses = [row for row in rows if not row["pass"]]
-    if misses:
-        print(f"ddasizer: check: {len(misses)} predictions outside their tolerance", file=sys.stderr)
+    for (corner, figure), reason in known.items():
+        print(f"ddasizer: check: listed miss {corner} {figure}: {reason}")
+    if failed:
+        print(f"ddasizer: check: {len(failed)} predictions outside their tolerance or listed misses now within it", file=sys.stderr)
         return 1
     return 0
 

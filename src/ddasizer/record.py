@@ -114,3 +114,22 @@ def within_kit(name, device, fail):
 def positive(value, field, fail):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         fail(field, f"{value!r} is not a positive number")
+
+
+def dumps(record):
+    """The record as JSON with one device to a line, the rest indented."""
+    head = {key: value for key, value in record.items() if key not in ("devices", "sizing")}
+    lines = ["{"]
+    for key, value in head.items():
+        lines.append(f"  {json.dumps(key)}: {json.dumps(value)},")
+    lines.append('  "devices": {')
+    names = list(record["devices"])
+    for name in names:
+        comma = "," if name != names[-1] else ""
+        lines.append(f"    {json.dumps(name)}: {json.dumps(record['devices'][name])}{comma}")
+    lines.append("  }" + ("," if "sizing" in record else ""))
+    if "sizing" in record:
+        body = json.dumps(record["sizing"], indent=1, sort_keys=True).replace("\n", "\n  ")
+        lines.append(f'  "sizing": {body}')
+    lines.append("}")
+    return "\n".join(lines) + "\n"

@@ -38,6 +38,17 @@ def corners(limits=LIMITS):
     return [Corner(row["name"], row["process"], row["vdd"], row["temp"], row.get("res", "typ"), row.get("cap", "typ")) for row in rows]
 
 
+def stress_points(corners):
+    """Skewed corners at the lowest supply and at both temperature extremes, where the headroom rule is also held."""
+    low = min(corner.vdd for corner in corners)
+    temps = (("cold", min(corner.temp for corner in corners)), ("hot", max(corner.temp for corner in corners)))
+    found = []
+    for corner in corners:
+        if corner.process in ("sf", "fs"):
+            found += [Corner(f"{corner.name}_low_{label}", corner.process, low, temp, corner.res, corner.cap) for label, temp in temps]
+    return found
+
+
 def header(corner, mismatch=False, seed=None):
     mos = f"mos_{corner.process}_mismatch" if mismatch else f"mos_{corner.process}"
     lines = [f".lib cornerMOSlv.lib {mos}", f".lib cornerRES.lib res_{corner.res}", f".lib cornerCAP.lib cap_{corner.cap}"]
@@ -96,8 +107,11 @@ def read_bench(path):
     return path.read_text()
 
 
-def bench_deck(path, corner, netlist, lines=(), mismatch=False, seed=None, elements=()):
-    """A bench deck with the corner and the netlist after its title line, extra elements ahead of its .control block and extra lines at the end of it."""
+def bench_deck(path, corner, netlist, lines=(), mismatch=False, seed=None, elements=(), params=None):
+    """A bench deck with the corner and the netlist after its title line, extra elements ahead of its .control block and extra lines at the end of it.
+
+    params are written after the bench's own .param lines, which they override.
+    """
     path = Path(path)
     title, *body = read_bench(path).splitlines()
     if not title.strip() or title.lstrip().startswith(("*", ".", "+")):
@@ -110,7 +124,8 @@ def bench_deck(path, corner, netlist, lines=(), mismatch=False, seed=None, eleme
         raise SimulationError(f"{netlist}: no such netlist")
     top = [title, header(corner, mismatch, seed).rstrip(), f".include {Path(netlist).resolve()}"]
     control = [body[start], "set num_threads=1", *body[start + 1 : end], *lines]
-    return "\n".join(top + body[:start] + list(elements) + control + body[end:]) + "\n"
+    overrides = [".param " + " ".join(f"{name}={number}" for name, number in params.items())] if params else []
+    return "\n".join(top + body[:start] + list(elements) + overrides + control + body[end:]) + "\n"
 
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -155,12 +170,29 @@ def instances(text, cell):
     return found
 
 
+def parameters(text):
+    """Values of the deck's .param lines by name; a later line overrides an earlier one, as in ngspice."""
+    found = {}
+    for words in statements(text):
+        if words[0] == ".param":
+            for name, number in re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(words[1:])):
+                found[name] = number
+    return found
+
+
 def capacitance_to_ground(text, net):
-    """Sum of the capacitors from net to node 0 in a deck."""
+    """Sum of the capacitors from net to node 0 in a deck, a {name} value taken from the deck's .param lines."""
     total = 0.0
+    known = parameters(text)
     for words in statements(text):
         if words[0].startswith("c") and sorted(words[1:3]) == sorted((net, "0")):
             if len(words) < 4:
                 raise SimulationError(f"{words[0]}: no value")
-            total += value(words[3])
+            written = words[3]
+            if written.startswith("{") and written.endswith("}"):
+                name = written[1:-1].strip()
+                if name not in known:
+                    raise SimulationError(f"{words[0]}: {written} names no .param of the deck")
+                written = known[name]
+            total += value(written)
     return total

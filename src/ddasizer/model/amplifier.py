@@ -60,15 +60,21 @@ def unity_crossing(stage, high=1e11):
     return frequency, 180 + phase
 
 
-def cmrr_systematic(mode, a1, gm7, r_tail, eta):
-    """Systematic CMRR of one mode with the two first-stage nodes balanced, as a ratio.
+def cmrr_systematic(mode, a1, gm7, r_tail, eta, imbalance=0.0):
+    """Systematic CMRR of one mode, as a ratio.
 
     A common step on both ports moves both tail currents by 1/(R_tail (1 + eta))
     per volt, and the mirror moves the first-stage node by that current over gm7,
-    so CMRR_c = A1 gm7 R_tail (1 + eta). A step on one port moves one tail, which
-    gives 6 dB more, and opposite steps on the two ports cancel to this order.
+    so CMRR_c = A1 gm7 R_tail (1 + eta) with the two first-stage nodes balanced.
+    Where da sits below db, the inputs on da have the larger gds and draw less of
+    the tail step than those on db, which moves da the other way. imbalance is
+    that difference over the differential current, 2 (gds_da - gds_db) / gm1,
+    and (gds + gmb - eta gm) takes the place of gds where gm and gmb differ too.
+    A step on one port moves one tail and one input on each node, which gives
+    6 dB more, and opposite steps on the two ports cancel to this order.
     """
-    cmrr_c = a1 * gm7 * r_tail * (1 + eta)
+    common = (1 / (a1 * gm7 * r_tail) - imbalance) / (1 + eta)
+    cmrr_c = 1 / abs(common) if common else math.inf
     ratios = {"c": cmrr_c, "p": 2 * cmrr_c, "n": 2 * cmrr_c, "d": math.inf}
     if mode not in ratios:
         raise ValueError(f"unknown CMRR mode {mode!r}")

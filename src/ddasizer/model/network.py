@@ -68,30 +68,36 @@ def tian_loop_gain(network, frequency, forward, back):
     The probe and the combination of its two runs are those of an ngspice
     testbench: i is the current through the source from forward to back, and
     the loop gain is -1 / (1 - 1 / (2 (i1 v2 - v1 i2) + v1 + i2)), where run 1
-    injects 1 V in the source and run 2 injects 1 A into forward.
+    injects 1 V in the source and run 2 injects 1 A into forward. frequency
+    may be an array, which is solved in one batch.
     """
+    frequencies = np.atleast_1d(np.asarray(frequency, float))
     size = len(network.nodes)
-    matrix = np.zeros((size + 1, size + 1), complex)
-    matrix[:size, :size] = network.admittance(frequency)
+    matrix = np.zeros((len(frequencies), size + 1, size + 1), complex)
+    matrix[:, :size, :size] = network.g + 2j * math.pi * frequencies[:, None, None] * network.c
     f, b = network.index[forward], network.index[back]
-    matrix[f, size] += 1
-    matrix[b, size] -= 1
-    matrix[size, f] += 1
-    matrix[size, b] -= 1
-    drive = np.zeros((size + 1, 2), complex)
-    drive[size, 0] = 1
-    drive[f, 1] = 1
+    matrix[:, f, size] += 1
+    matrix[:, b, size] -= 1
+    matrix[:, size, f] += 1
+    matrix[:, size, b] -= 1
+    drive = np.zeros((len(frequencies), size + 1, 2), complex)
+    drive[:, size, 0] = 1
+    drive[:, f, 1] = 1
     solved = np.linalg.solve(matrix, drive)
-    v1, i1 = solved[f, 0], solved[size, 0]
-    v2, i2 = solved[f, 1], solved[size, 1]
-    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+    v1, i1 = solved[:, f, 0], solved[:, size, 0]
+    v2, i2 = solved[:, f, 1], solved[:, size, 1]
+    gain = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+    return gain if np.ndim(frequency) else complex(gain[0])
 
 
-def crossing(response, start=1.0, stop=1e11, per_decade=100):
-    """First frequency where |response| falls through 1, and the phase there in degrees, unwrapped from start."""
+def crossing(response, start=1.0, stop=1e11, per_decade=100, batched=False):
+    """First frequency where |response| falls through 1, and the phase there in degrees, unwrapped from start.
+
+    A batched response takes the whole frequency grid as one array.
+    """
     count = int(round(per_decade * math.log10(stop / start))) + 1
     grid = start * 10 ** (np.arange(count) / per_decade)
-    values = np.array([response(frequency) for frequency in grid])
+    values = np.asarray(response(grid)) if batched else np.array([response(frequency) for frequency in grid])
     if not np.all(np.isfinite(values)):
         raise ValueError("the response is not finite on the frequency grid")
     above = np.abs(values) >= 1
@@ -101,7 +107,7 @@ def crossing(response, start=1.0, stop=1e11, per_decade=100):
     if not len(falls):
         raise ValueError(f"the gain does not fall through 1 below {stop:g} Hz")
     low, high = grid[falls[0]], grid[falls[0] + 1]
-    for _ in range(60):
+    for _ in range(32):
         middle = math.sqrt(low * high)
         if abs(response(middle)) >= 1:
             low = middle
@@ -112,7 +118,7 @@ def crossing(response, start=1.0, stop=1e11, per_decade=100):
     return frequency, math.degrees(phases[-1])
 
 
-def loop_figures(response, low=10.0):
+def loop_figures(response, low=10.0, batched=False, per_decade=100):
     """Gain at low (dB), unity-gain frequency (Hz) and phase margin (deg) of a loop gain."""
-    frequency, phase = crossing(response)
+    frequency, phase = crossing(response, batched=batched, per_decade=per_decade)
     return 20 * math.log10(abs(response(low))), frequency, 180 + phase

@@ -1,0 +1,73 @@
+import bisect
+
+import numpy as np
+
+from .tables import PER_WIDTH, OutsideGrid
+
+
+def weights(axis, value, label, path):
+    """Index of the grid cell that holds value and the fraction across it; axis is a list."""
+    if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
+        raise OutsideGrid(f"{path}: {label} = {value:g} is outside the table")
+    index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+    return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+
+class Slice:
+    """One device's table at one gate length, interpolated linearly in VSB, VDS and VGS.
+
+    The gate length is blended between its two neighbours in 1/L once, so a lookup
+    costs a few array reads instead of a four-dimensional interpolation.
+    """
+
+    def __init__(self, table, length):
+        inverse = table.axes[0]
+        index, fraction = weights([float(value) for value in inverse], 1 / length, "1/L", table.path)
+        self.path = table.path
+        self.length = length
+        self.vsb, self.vds, self.vgs = ([float(value) for value in axis] for axis in table.axes[1:])
+        self.gates = np.asarray(self.vgs)
+        self._diagonal = {}
+        self.values = {name: (1 - fraction) * cube[index] + fraction * cube[index + 1] for name, cube in table.values.items()}
+
+    def curve(self, name, vds, vsb=0.0):
+        """A quantity along the whole VGS axis at one VDS and VSB."""
+        i, s = weights(self.vsb, vsb, "VSB", self.path)
+        j, t = weights(self.vds, vds, "VDS", self.path)
+        cube = self.values[name]
+        low = (1 - t) * cube[i, j] + t * cube[i, j + 1]
+        high = (1 - t) * cube[i + 1, j] + t * cube[i + 1, j + 1]
+        return (1 - s) * low + s * high
+
+    def look(self, name, vgs, vds, vsb=0.0):
+        k, u = weights(self.vgs, vgs, "VGS", self.path)
+        line = self.curve(name, vds, vsb)
+        return float((1 - u) * line[k] + u * line[k + 1])
+
+    def gate(self, density, vds, vsb=0.0):
+        """VGS that draws density (A per um of width) at one VDS and VSB."""
+        line = self.curve("id", vds, vsb)
+        if not line[0] <= density <= line[-1]:
+            raise OutsideGrid(f"{self.path}: {density:g} A/um at VDS = {vds:g} V is outside the table's currents")
+        return float(np.interp(density, line, self.gates))
+
+    def diode(self, density, vsb=0.0):
+        """VGS of a diode-connected device that draws density (A per um)."""
+        key = round(vsb, 9)
+        if key not in self._diagonal:
+            i, s = weights(self.vsb, vsb, "VSB", self.path)
+            gates = self.gates[self.gates <= self.vds[-1]]
+            drains = np.asarray(self.vds)
+            j = np.clip(np.searchsorted(drains, gates, side="right") - 1, 0, len(drains) - 2)
+            t = (gates - drains[j]) / (drains[j + 1] - drains[j])
+            k = np.arange(len(gates))
+            cube = self.values["id"]
+            line = [(1 - t) * cube[row, j, k] + t * cube[row, j + 1, k] for row in (i, i + 1)]
+            self._diagonal[key] = (gates, (1 - s) * line[0] + s * line[1])
+        gates, line = self._diagonal[key]
+        if not line[1] <= density <= line[-1]:
+            raise OutsideGrid(f"{self.path}: {density:g} A/um is outside the table's currents for a diode")
+        return float(np.interp(density, line, gates))
+
+    def small_signal(self, width, vgs, vds, vsb, names):
+        return {name: self.look(name, vgs, vds, vsb) * (width if name in PER_WIDTH else 1.0) for name in names}

@@ -1,0 +1,138 @@
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from ddasizer import record, size, spec
+from ddasizer.cli import main
+from ddasizer.spec import Row
+
+LIMITS = Path("signoff/dda.limits.toml")
+TEXT = LIMITS.read_text()
+
+
+def row(low=None, high=None, unit="dB", name="gain_db", figure="ac.gain_db"):
+    return Row(name, figure, low, high, unit, False, 0, "each")
+
+
+@pytest.mark.parametrize(
+    "limits, unit, value, margin",
+    [
+        ((50, None), "dB", 53.0, 1.0),
+        ((50, None), "dB", 49.97, -0.01),
+        ((55, None), "deg", 60.0, 1.0),
+        ((55, None), "deg", 54.95, -0.01),
+        ((50, None), "MHz", 55.0, 1.0),
+        ((50, None), "MHz", 49.95, -0.01),
+        ((None, 300), "uA", 270.0, 1.0),
+        ((None, 300), "uA", 300.3, -0.01),
+        ((None, 3), "mV", 2.7, 1.0),
+        ((None, 3), "mV", 3.003, -0.01),
+    ],
+)
+def test_margin_counts_in_the_margin_rule(limits, unit, value, margin):
+    assert size.margin_of(row(*limits, unit=unit), value) == pytest.approx(margin, abs=1e-9)
+
+
+def test_loss_on_extraction_makes_each_row_harder():
+    assert size.derated("pm_deg", 70.0, "ff_cold") == pytest.approx(59.1)
+    assert size.derated("pm_deg", 70.0, "ss_hot") == pytest.approx(65.1)
+    # a point that the report does not hold takes the largest loss
+    assert size.derated("pm_deg", 70.0, "nowhere") == pytest.approx(59.1)
+    assert size.derated("idd_ua", 250.0, "tt") == pytest.approx(251.5)
+    assert size.derated("gbw_mhz", 100.0, "ss_cold") == pytest.approx(96.8)
+
+
+def test_mismatch_term_by_hand():
+    # 60 dB without mismatch and 54 dB in the worst sample, 64 um2 of input gate
+    term = size.mismatch_term(60.0, 54.0, 64.0)
+    assert term == pytest.approx((10 ** -2.7 - 1e-3) * 8.0)
+    # the same term at a quarter of the area doubles, so 60 dB falls to 20 log10 of 1e-3 + 2 (10^-2.7 - 1e-3)
+    corrections = size.Corrections(mismatch={("tt", "d"): term})
+    expected = corrections.expected("tt", "cmrr_d_db", 60.0, {"input_area_um2": 16.0})
+    assert expected == pytest.approx(-20 * math.log10(1e-3 + 2 * (10 ** -2.7 - 1e-3)))
+    # a sample better than the figure without mismatch adds nothing
+    assert size.mismatch_term(60.0, 61.0, 64.0) == 0.0
+
+
+def point(**figures):
+    base = {"gain_db": 60.0, "gbw_mhz": 80.0, "pm_deg": 70.0, "idd_ua": 200.0, "cmrr_p_db": 70.0, "cmrr_n_db": 70.0, "cmrr_c_db": 70.0, "cmrr_d_db": 70.0, "vos_sys_mv": 1.0}
+    return dict(base, **figures)
+
+
+@pytest.fixture
+def context():
+    wanted = spec.load(LIMITS)
+    found = size.Context(wanted, 0.5e-12, 10e-6, list(wanted.corners), {}, {})
+    return found
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_judge_picks_the_least_corner_in_both_orders(context, low_first):
+    figures = {corner.name: point() for corner in context.spec.corners}
+    low, high = ("ss_hot", "ss_cold") if low_first else ("ss_cold", "ss_hot")
+    figures[low]["gain_db"] = 51.0
+    figures[high]["gain_db"] = 52.0
+    rows = size.judged(context, figures)
+    margin, where, value, met = rows["gain_db"]
+    assert where == low
+    assert value == pytest.approx(51.0 - size.EXTRACTION_LOSS["gain_db"][1][low])
+    assert met
+
+
+def test_judge_finds_a_limit_missed_after_the_loss(context):
+    figures = {corner.name: point() for corner in context.spec.corners}
+    figures["ff_cold"]["pm_deg"] = 65.0
+    rows = size.judged(context, figures)
+    assert rows["pm_deg"][1] == "ff_cold"
+    assert not rows["pm_deg"][3]
+
+
+def test_the_model_passes_give_the_same_record_twice(tmp_path):
+    wanted = spec.load(LIMITS)
+    texts = []
+    for _ in range(2):
+        found = size.context(wanted, 0.5e-12, 10e-6, "build/gmid")
+        knobs, _ = size.search(size.first_cut(found), found, candidates=20)
+        texts.append(record.dumps(size.record_of(knobs, found)))
+    assert texts[0] == texts[1]
+    record.check(json.loads(texts[0]), "sized")
+
+
+def test_a_point_out_of_reach_ends_with_exit_3_and_keeps_the_record(tmp_path, capsys):
+    fast = tmp_path / "fast.limits.toml"
+    fast.write_text(TEXT.replace("min = 50\nunit = \"MHz\"", "min = 500\nunit = \"MHz\""))
+    out = tmp_path / "dda.json"
+    out.write_text("kept\n")
+    code = main(["size", "dda", "--spec", str(fast), "--load", "0.5p", "--out", str(out), "--runs", str(tmp_path / "runs")])
+    assert code == 3
+    assert "can't meet gbw_mhz" in capsys.readouterr().err
+    assert out.read_text() == "kept\n"
+
+
+@pytest.mark.parametrize(
+    "change, arguments, words",
+    [
+        (None, ["--spec", "absent.toml", "--load", "0.5p"], "absent.toml: no such specification file"),
+        (("kit = \"ihp-sg13g2\"", "kit = \"nokit\""), ["--load", "0.5p"], "kit: 'nokit'"),
+        (("figure = \"ac.gain_db\"", "figure = \"ac.nonsense_db\""), ["--load", "0.5p"], "figure: 'ac.nonsense_db'"),
+        (("[[spec]]", "[[spec]"), ["--load", "0.5p"], "not valid TOML"),
+        (None, [], "--load: missing"),
+        (None, ["--load=-0.5p"], "--load: '-0.5p' is not a positive capacitance"),
+    ],
+)
+def test_bad_specification_or_load_ends_with_exit_2(tmp_path, capsys, change, arguments, words):
+    path = tmp_path / "dda.limits.toml"
+    text = TEXT if change is None else TEXT.replace(*change, 1)
+    path.write_text(text)
+    if "--spec" not in arguments:
+        arguments = ["--spec", str(path)] + arguments
+    else:
+        arguments = [str(tmp_path / argument) if argument == "absent.toml" else argument for argument in arguments]
+    out = tmp_path / "dda.json"
+    code = main(["size", "dda", *arguments, "--out", str(out), "--runs", str(tmp_path / "runs")])
+    assert code == 2
+    message = capsys.readouterr().err
+    assert words in message
+    assert not out.exists()
