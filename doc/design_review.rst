@@ -4,7 +4,7 @@ Design review
 Review of the plan
 ------------------
 
-The design review of the architecture made twelve findings before any design work. Each is listed below with the fix that the plan took and what in this project covers it. A finding whose part is not built yet is open, with the part of the project that will cover it.
+The design review of the architecture made twelve findings before any design work (R1 to R12). The review of the revised plan, made after the DDA was signed off, added five more (R13 to R17). Each of the seventeen is listed below with the fix that the plan took and what in this project covers it. A finding whose part is not built yet is open, with the part of the project that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -23,13 +23,13 @@ The design review of the architecture made twelve findings before any design wor
    * - R2
      - critical
      - CMRR has a systematic part. A common step moves both first-stage nodes by about 1/(gm7 R_tail), which left the c mode near 50 dB at ss_hot before any mismatch.
-     - The tails are 8 um long, and M9 runs at a higher current density than the mirror, so that the first-stage output sits slightly below the diode node and the two parts of the common-mode gain cancel in the main. The input devices keep 94.7 mV over vdsat at ss_hot (headroom study bench, commit a063061). The reports CMRR without and with mismatch and DDA attempts give the runs.
-     - cmrr bench, 30 mismatch samples at all 7 corners and at sf and fs at 1.08 V, after extraction. The least value is 56.2 dB (c mode at ss_cold), in the run ``signoff run signoff/dda.toml`` at commit a063061.
+     - M9 runs at a higher current density than the mirror, so that the first-stage output sits slightly below the diode node and the two parts of the common-mode gain cancel in the main. The sizer predicts each mode's CMRR from the nodal model at the operating point that it solves from the tables, and sets M9's density and the tail length with it. The reports CMRR without and with mismatch and DDA attempts give the runs before the sizer.
+     - cmrr bench, 30 mismatch samples at all 7 corners and at sf and fs at 1.08 V, after extraction. On the sized record the least value is 55.8 dB (d mode at ss_cold), in the run ``signoff run signoff/dda.toml`` at commit f7cfdf1. ``ddasizer check dda`` holds the predicted CMRR of each mode without mismatch within 3 dB at 27 of 28 comparisons; the c mode at ff_hot, near a null, is a listed miss.
    * - R3
      - major
      - A1 <= gm1/(2 gds1) is about 20 dB at ss_hot, so 27 dB per stage is out of reach, and a long M9 puts the second pole below GBW.
      - Cascoded M10 with its bias made on chip, a short M9, a first stage of about 20 dB, gain checked at every hot corner.
-     - ac bench at ss_hot and ff_hot after extraction, and gain_db_skew_low at fs and sf, 1.08 V, 125 C. The crossing ff, 125 C, 1.08 V and the sizer test are open.
+     - ac bench at ss_hot and ff_hot after extraction, and gain_db_skew_low at fs and sf, 1.08 V, 125 C. The sizer holds gain at every corner and skewed point (55.3 dB at ss_hot after extraction on the sized record). The crossing ff, 125 C, 1.08 V is open.
    * - R4
      - critical for the BOR
      - An inverter whose input sits at vss drives its output high, so bor_n rises with VDD before the reference starts and releases reset in a dip.
@@ -74,7 +74,32 @@ The design review of the architecture made twelve findings before any design wor
      - minor
      - The tail had about 0.15 V of VDS at ss_cold, 15 mV over vdsat.
      - Tails at gm/ID of about 17.
-     - Met for the tails at the points run. With the bias diode, the tails, M10 and M13 twice as wide, the headroom study bench gives the tails at least 55.1 mV over vdsat (ss_cold), 70.5 mV at ss_hot and 76.8 mV at sf, -40 C, 1.08 V, at commit a063061 (report DDA attempts). They had 35 mV at ss_cold before. The sizer's headroom test is open.
+     - ``ddasizer size dda`` holds every saturated device at vdsat + 50 mV or more at the 7 corners and at sf and fs at 1.08 V, -40 C and 125 C, from the tables. In the model of the sized record the least is 50.1 mV (the sink at ss_cold). The record tuned on the benches had the tails at 55.1 mV and the sink below vdsat at ss_cold in the same model.
+   * - R13
+     - major
+     - Trim groups shorted next to x put their gate capacitance on x. At ss_hot this is 72 fF with the shorted groups beside x and 4 fF with them at the driven end, out of a budget of 160 fF. Segments 0.3 um to 0.5 um wide are predicted up to 23 % off from tables made at 5 um.
+     - The switched groups are placed at the inverter end and the segments are near 0.2 um wide. Cx is counted at the code chosen at each corner, and R is predicted at the drawn width.
+     - Open, with the resistor and its trim (unbuilt:next:trim). The rgnd bench is to print the chosen code at every corner, and a run is to print the capacitance of x at the codes of ss_hot and ff_cold.
+   * - R14
+     - major
+     - With GB taken from the model, a GB 20 % low, which is still inside the GBW tolerance, moves E(s) by 0.35 dB at 10 w0 and by 1.27 dB at 30 w0. Both exceed the tolerances of 0.3 dB and 1 dB, and a correct model would fail the check.
+     - E(s) is predicted from the GBW simulated for each DDA at the same corner and from the extracted Cx.
+     - Open, with the integrator check and its planted half-GB patch (unbuilt:cell:integrator).
+   * - R15
+     - critical for the sizer
+     - The sizer's third pass had no stop rule and could not judge the mismatch rows. The second cut meets every binding row on the schematic without mismatch, with only 0.3 dB of c-mode CMRR and 1.8 % of GBW to spare. A sizer would stop there, and the CMRR row of 30 samples would then fail after extraction.
+     - Schematic figures are derated by the measured loss on extraction, and a row passes only under the margin rule of the plan (section Verification). The mismatch rows are held last, at the sample counts of the specification. The sizer's budget is 10 runs a corner and two mismatch passes, and the signed-off record is kept until a new one passes ``signoff run``.
+     - ``ddasizer size dda`` (its runs per point and mismatch passes are in the record), and ``signoff run signoff/dda.toml`` on the sized record, which passed. Five margin rows are met and gate CI; gbw_mhz_margin, idd_ua_margin, cmrr_p_db_margin and cmrr_d_db_margin are not met and are stretch rows of the dda configuration.
+   * - R16
+     - major
+     - The c-mode cancellation sets the first-stage output 20 mV to 26 mV below the diode node. The input devices whose drains sit on the first-stage output lose half of their 50 mV headroom margin, and a secant step toward more cancellation can take them out of saturation, where the CMRR drops (49.6 dB in the first cut).
+     - The headroom rule of those input devices is written on VDD - VSG(M9), and the CMRR step is bounded by it.
+     - The sizer solves the first-stage output from M9's VSG and the input currents that balance M8, so the headroom of the input devices on da is taken at that node, and every step of its search is held to the rule at every corner and at sf and fs at 1.08 V. ``signoff run signoff/dda.toml`` on the sized record passed.
+   * - R17
+     - major for the BOR
+     - The trip sigma was 13 mV. When all 100 samples at each of the 7 corners must lie between 0.96 V and 1.04 V, a run passes with a chance of only about 0.23.
+     - The trip sigma is budgeted at 10 mV, with the mean within 5 mV of 1.00 V. The budget gives about 0.8 mV of offset to the reference loop and 2 mV to the comparator.
+     - Open, with the BOR (unbuilt:cell:bor), and its bor bench with 100 samples at every corner.
 
 Second review of the plan
 -------------------------

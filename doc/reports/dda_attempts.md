@@ -176,3 +176,7 @@ The record of commit a063061 has the sizes of commit f6ff7d8 but for a 340/5 um 
 | cmrr_d_db | 57.7 dB | ss_hot | at least 55 | 2.7 dB |
 
 The `_skew_low` rows are met as well, the least being the c mode with 57.0 dB at fs, 125 C, 1.08 V. The margin rule of the plan is not met by gain (2.4 dB), phase margin (3.4 deg), current (9 %) and the c and d modes of CMRR (1.2 dB and 2.7 dB). The own rows at VDD/2 +- 50 mV gave 54.2 dB (p), 53.8 dB (n) and 51.3 dB (c) at ss_cold, 50 mV below, and 55.5 dB (d, met). The stretch row vos_sys_mv misses with 2.55 mV at ss_hot, and the area grew from 12201 um2 to 13302 um2 with the longer sink.
+
+## The sizer's record
+
+From commit f7cfdf1 `designs/dda.json` is written by `ddasizer size dda` from the specification, and the record tuned on the benches that this report follows is retired. The README, section Sizing, gives the sizer's runs, and the section Results the sign-off figures of its record.
