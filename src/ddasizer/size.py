@@ -252,13 +252,17 @@ def spread(name, count):
     return [low * (high / low) ** (step / (count - 1)) for step in range(count)]
 
 
-def rejection(record, context, point):
-    """Systematic CMRR of each mode and the least headroom at one point, without the loop figures."""
+def circuit(record, context, point):
+    """The operating point at one point, with every transistor's small-signal values and the compensation."""
     tables = context.tables[point.name]
     cut = operating.slices(record, tables, context.slices)
     op = operating.solve(record, tables, point.vdd, cut)
-    mos = operating.small_signal(record, cut, op)
-    capacitors, resistors = compensation(record, context, point)
+    return op, operating.small_signal(record, cut, op), *compensation(record, context, point)
+
+
+def rejection(record, context, point):
+    """Systematic CMRR of each mode and the least headroom at one point, without the loop figures."""
+    op, mos, capacitors, resistors = circuit(record, context, point)
     found = {f"cmrr_{mode}_db": value for mode, value in common_mode(CELL, mos, capacitors, resistors, context.load).items()}
     found["headroom_mv"] = 1e3 * min(op.headroom().values())
     found["input_area_um2"] = record["devices"]["m1"]["w_um"] * record["devices"]["m1"]["l_um"]
@@ -287,11 +291,7 @@ def predict(record, context, point_names=None):
 
 
 def predict_point(record, context, point):
-    tables = context.tables[point.name]
-    cut = operating.slices(record, tables, context.slices)
-    op = operating.solve(record, tables, point.vdd, cut)
-    mos = operating.small_signal(record, cut, op)
-    capacitors, resistors = compensation(record, context, point)
+    op, mos, capacitors, resistors = circuit(record, context, point)
     found = {"headroom_mv": 1e3 * min(op.headroom().values()), "headroom_device": min(op.headroom(), key=op.headroom().get)}
     for loop in LOOPS:
         gain, unity, margin = follower_figures(follower(CELL, mos, capacitors, resistors, context.load, loop), loop, per_decade=PER_DECADE)
