@@ -136,3 +136,79 @@ def test_bad_specification_or_load_ends_with_exit_2(tmp_path, capsys, change, ar
     message = capsys.readouterr().err
     assert words in message
     assert not out.exists()
+
+
+def fake_runs(monkeypatch, printed):
+    """sim.run answers each deck with the lines that printed(folder) gives."""
+    from ddasizer import sim
+
+    def run(deck, folder):
+        return printed(Path(folder))
+
+    monkeypatch.setattr(sim, "run", run)
+
+
+def mismatch_context(tmp_path):
+    wanted = spec.load(LIMITS)
+    found = size.Context(wanted, 0.5e-12, 10e-6, list(wanted.corners), {}, {})
+    found.benches = "benches"
+    return found
+
+
+@pytest.mark.parametrize("low_seed", [1, 30])
+def test_mismatch_pass_keeps_the_least_sample_in_both_orders(tmp_path, monkeypatch, record, low_seed):
+    def printed(folder):
+        bench, seed = folder.name.split("_")
+        if bench == "offset":
+            return f"vos_mv = {0.1 * (int(seed) % 7)}\n"
+        value = 54.0 if int(seed) == low_seed else 60.0 + int(seed) / 100
+        return "".join(f"cmrr_{mode}_db = {value}\n" for mode in "pncd")
+
+    fake_runs(monkeypatch, printed)
+    found = size.mismatch(record, mismatch_context(tmp_path), tmp_path / "runs", workers=2)
+    assert found["ss_cold"]["cmrr_d_db"] == 54.0
+    assert found["tt"]["vos_sigma_mv"] > 0
+
+
+def test_mismatch_pass_fails_when_the_samples_do_not_vary(tmp_path, monkeypatch, record):
+    fake_runs(monkeypatch, lambda folder: "vos_mv = 0.5\n" + "".join(f"cmrr_{mode}_db = 60\n" for mode in "pncd"))
+    with pytest.raises(size.SizingError, match="did not vary"):
+        size.mismatch(record, mismatch_context(tmp_path), tmp_path / "runs", workers=1)
+
+
+def test_mismatch_pass_fails_on_a_missing_figure(tmp_path, monkeypatch, record):
+    from ddasizer import sim
+
+    fake_runs(monkeypatch, lambda folder: "vos_mv = 0.5\ncmrr_p_db = 60\n")
+    with pytest.raises(sim.SimulationError, match="no value for cmrr_n_db"):
+        size.mismatch(record, mismatch_context(tmp_path), tmp_path / "runs", workers=1)
+
+
+def test_verification_counts_runs_and_keeps_the_lesser_loop(tmp_path, monkeypatch, record):
+    lines = {
+        "ac": "gain_vnp_db = 55\ngbw_vnp_mhz = 60\npm_vnp_deg = 70\ngain_vpn_db = 56\ngbw_vpn_mhz = 58\npm_vpn_deg = 71\n",
+        "op": "idd_ua = 250\n",
+        "offset": "vos_abs_mv = 1.5\n",
+        "cmrr": "".join(f"cmrr_{mode}_db = 60\n" for mode in "pncd"),
+    }
+    fake_runs(monkeypatch, lambda folder: lines[folder.name])
+    found = mismatch_context(tmp_path)
+    found.points = list(found.spec.corners) + size.sim.stress_points(found.spec.corners)
+    measured = size.verify(record, found, tmp_path / "round", 2, size.every_bench(found))
+    assert measured["tt"]["gain_db"] == 55 and measured["tt"]["gbw_mhz"] == 58 and measured["tt"]["pm_deg"] == 70
+    assert measured["tt"]["vos_sys_mv"] == 1.5
+    assert "vos_sys_mv" not in measured["sf_low_hot"]
+    assert found.runs["tt"] == 4 and found.runs["sf_low_hot"] == 3
+
+
+def test_bias_comes_from_the_benches_and_must_agree(tmp_path):
+    assert size.bench_bias("benches") == pytest.approx(10e-6)
+    for bench in size.BENCHES:
+        (tmp_path / f"{bench}.sp").write_text(Path(f"benches/{bench}.sp").read_text())
+    cmrr = tmp_path / "cmrr.sp"
+    cmrr.write_text(cmrr.read_text().replace("ibias=10u", "ibias=12u"))
+    with pytest.raises(size.SizingError, match="different bias currents"):
+        size.bench_bias(tmp_path)
+    cmrr.write_text(cmrr.read_text().replace(".param ibias=12u cload=0.5p", ".param cload=0.5p"))
+    with pytest.raises(size.SizingError, match="no .param ibias"):
+        size.bench_bias(tmp_path)
