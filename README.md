@@ -45,8 +45,8 @@ Each row is one or more active areas of fingers. The diffusion strips are contac
 |---|---|---|
 | bias PMOS | m14 with m15 | one active area over a well tap, in its own N-well |
 | bias row | m12, m13 with m11, m16 | three active areas over a substrate tap, tracks in the order out, vss, nc, ibias, vcas, pb |
-| sink | m10 | rows of at most 11 fingers each (four rows for its 34 fingers), over substrate taps |
-| tails | m5, m6 | four rows of one two-finger unit of each, in the orders m5 m6, m6 m5, m6 m5, m5 m6, a dummy finger at each row end |
+| sink | m10 | rows of at most 11 fingers each (seven rows for its 73 fingers), over substrate taps |
+| tails | m5, m6 | rows of one two-finger unit of each (ten rows for 20 fingers each), in the orders m5 m6, m6 m5, m6 m5, m5 m6 repeated, a dummy finger at each row end |
 | input quad | m1 to m4 | four rows of two-finger units between two dummy rows, in a P+ ring tied to vss |
 | mirror | m7, m8 | two rows, m7 m8 over m8 m7, with two dummy fingers at each row end, in an N+ ring tied to vdd |
 | output row | m9 | one active area with two dummy fingers at each end, tracks in the order out, vdd, da |
@@ -66,7 +66,7 @@ The spines run from the left in the order vcas, pb, nc, ibias, tn, tp, vnn, vnp,
 
 Every port has a pin shape (10/2) inside its spine and a text (10/25) on it.
 
-`ddasizer centroid dda` reads the GDS alone. It extracts the wiring from GatPoly to Metal3 with KLayout, names each net by the port text on its spine, and takes the area-weighted centroid of the gates (GatPoly over Activ) on vpp, vpn, vnp and vnn. It finds m7, m8, m5 and m6 by their wiring: the mirror gates are on db, m7 has a diffusion on db and m8 one on da, and the tail gates are on ibias beside a diffusion on tp (m5) or tn (m6). The pairs vpp and vpn, vnp and vnn, vpp and vnp, m7 and m8, and m5 and m6 must each lie within 50 nm of each other, and a missing or unreadable layout or a group without gates fails. On the layout of commit a063061 `ddasizer centroid dda` prints every pair 0.0 nm apart.
+`ddasizer centroid dda` reads the GDS alone. It extracts the wiring from GatPoly to Metal3 with KLayout, names each net by the port text on its spine, and takes the area-weighted centroid of the gates (GatPoly over Activ) on vpp, vpn, vnp and vnn. It finds m7, m8, m5 and m6 by their wiring: the mirror gates are on db, m7 has a diffusion on db and m8 one on da, and the tail gates are on ibias beside a diffusion on tp (m5) or tn (m6). The pairs vpp and vpn, vnp and vnn, vpp and vnp, m7 and m8, and m5 and m6 must each lie within 50 nm of each other, and a missing or unreadable layout or a group without gates fails. On the layout of commit f7cfdf1 `ddasizer centroid dda` prints every pair 0.0 nm apart.
 
 The kit's PCell library prints a warning that the Python package psutil is missing each time a PCell is drawn. The warning has no effect on the layout.
 
@@ -146,7 +146,7 @@ The sizer was also run on points of our own in `tests/cases/`.
 
 ## Results
 
-The benches are plain ngspice decks in `benches/`, fed from `{vdd}` with every input at VDD/2 and 0.5 pF on the output.
+The benches are plain ngspice decks in `benches/`, fed from `{vdd}` with every input at VDD/2. Each writes the bias current and the load once, as `.param ibias=10u cload=0.5p`, and a later `.param` line overrides them, as the sizer's decks and signoff's corner parameters do.
 
 | bench | circuit | figures |
 |---|---|---|
