@@ -103,7 +103,7 @@ The model in `src/ddasizer/model/` codes the relations of The Design of CMOS DDA
 | cmrr_c_db | 3 dB | 3.92 dB, predicted low (listed miss); 1.45 dB at ss_hot otherwise | ff_hot |
 | cmrr_d_db | 3 dB | 0.40 dB, predicted low | tt |
 
-The one miss is the c mode at ff_hot, where the simulation gives 83.0 dB and the model 79.1 dB. There the mirror and imbalance parts of the common-mode gain cancel to a few per cent, so an error of a few per cent in the tables' gds moves the figure by several dB. On the previous record the c mode at ss_hot (82.4 dB), the n mode at ff_hot (95.7 dB) and the p mode at fs (98.8 dB) missed the same way. A finer VDS axis (0.25, 0.35, 0.4, 0.5 and 0.7 V added) brought the first within 1.8 dB, and the record's fingers near the tables' 5 um brought the errors of GBW from 17.5 % to 5 %. The check runs on the schematic netlist, so the wiring is not in the model.
+The one miss is the c mode at ff_hot, where the simulation gives 83.0 dB and the model 79.1 dB. There the mirror and imbalance parts of the common-mode gain cancel to a few per cent, so an error of a few per cent in the tables' gds moves the figure by several dB. On the previous record the c mode at ss_hot (82.4 dB), the n mode at ff_hot (95.7 dB) and the p mode at fs (98.8 dB) missed the same way. A finer VDS axis (0.25, 0.35, 0.4, 0.5 and 0.7 V added) brought the first within 1.8 dB, and the record's fingers near the tables' 5 um brought the errors of GBW from 17.5 % to 5 %. Interpolating gds in its logarithm along VDS, where it falls about exponentially past the knee, gave 2.56 dB for the c mode at ff_hot and 0.79 dB for the p mode there, when the check of this netlist was run with it. It was not taken: the sizer with that interpolation wrote a record a few per cent apart in most widths, and `signoff run signoff/dda.toml` on that record (not committed) missed cmrr_c_db_margin with 57.65 dB at ss_cold, a margin row that the committed record meets. The check runs on the schematic netlist, so the wiring is not in the model.
 
 ## Sizing
 
