@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ddasizer import check, sim, tables
+from ddasizer import check, operating, sim, tables
 from ddasizer.cli import main
 from ddasizer.tables import OutsideGrid, Table, TableError
 from ddasizer.topology import CELLS
@@ -123,7 +123,7 @@ def test_design_inside_the_grid_at_every_corner(tmp_path):
         for name, device in cell.devices.items():
             if not device.model.startswith("sg13_lv_"):
                 continue
-            vgs, vds, vsb = check.terminals(cell, name, voltages)
+            vgs, vds, vsb = operating.terminals(name, voltages, cell)
             where = f"{name} at {corner.name}"
             assert min(tables.LENGTHS) <= record["devices"][name]["l_um"] <= max(tables.LENGTHS), where
             assert 0 <= vgs <= max(tables.VGS), where

@@ -8,6 +8,7 @@ from pathlib import Path
 from . import files, sim
 from .model import follower, follower_figures, offset_sigma as pelgrom_sigma
 from .model.loop import INPUTS, MODES, common_mode
+from .operating import SMALL_SIGNAL, terminals
 from .tables import PER_WIDTH, VGS, Table
 from .topology import CELLS
 
@@ -32,7 +33,6 @@ CMRR_FIGURES = tuple(f"cmrr_{mode}_db" for mode in MODES)
 SAMPLES = 50
 # sigma(dVT) = A / sqrt(W L) of the kit's mismatch library, in V um
 PELGROM = {"sg13_lv_nmos": 3.9e-3, "sg13_lv_pmos": 2.2e-3}
-SMALL_SIGNAL = ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "cdg")
 CELL = CELLS["dda"]
 # every node of the cell, and fb for the input that the op bench feeds back to
 NODES = tuple(dict.fromkeys(pin for device in CELL.devices.values() for pin in device.pins if pin != "vss")) + ("fb",)
@@ -137,17 +137,10 @@ def offset_sigma(corner, netlist, runs_dir, samples=SAMPLES, workers=2, bench="b
     return statistics.stdev(values)
 
 
-def terminals(cell, name, voltages):
-    drain, gate, source, body = (voltages[pin] for pin in cell.devices[name].pins)
-    if cell.devices[name].model.endswith("pmos"):
-        return source - gate, source - drain, body - source
-    return gate - source, drain - source, source - body
-
-
 def device(tables, record, cell, name, voltages, quantity):
     size = record["devices"][name]
     table = tables[cell.devices[name].model]
-    value = table.look(quantity, size["l_um"], *terminals(cell, name, voltages))
+    value = table.look(quantity, size["l_um"], *terminals(name, voltages, cell))
     return value * size["w_um"] if quantity in PER_WIDTH else value
 
 
@@ -169,7 +162,7 @@ def small_signal(tables, record, name, voltages, current):
     """gm, gmb, gds and the capacitances of one device in SI units, looked up at its simulated current density."""
     size = record["devices"][name]
     table = tables[CELL.devices[name].model]
-    _, vds, vsb = terminals(CELL, name, voltages)
+    _, vds, vsb = terminals(name, voltages)
     vgs = gate_for_current(table, size, current, vds, vsb)
     return {quantity: table.look(quantity, size["l_um"], vgs, vds, vsb) * (size["w_um"] if quantity in PER_WIDTH else 1.0) for quantity in SMALL_SIGNAL}
 

@@ -132,9 +132,9 @@ def solve(record, tables, vdd, cut=None, vcm=None):
     return point
 
 
-def terminals(name, voltages):
+def terminals(name, voltages, cell=CELL):
     """VGS, VDS and VSB of a device, taken positive for both polarities."""
-    device = CELL.devices[name]
+    device = cell.devices[name]
     drain, gate, source, body = (voltages[pin] for pin in device.pins)
     if device.model.endswith("pmos"):
         return source - gate, source - drain, body - source

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import KIT, operating, passives, sim
+from .check import LOOPS, PELGROM, TOLERANCE
 from .model import follower, follower_figures, offset_sigma
 from .model.loop import common_mode
 from .slices import Slice
@@ -15,10 +16,7 @@ from .tables import LENGTHS, OutsideGrid, Table
 from .topology import CELLS
 
 CELL = CELLS["dda"]
-LOOPS = ("vnp", "vpn")
 MODES = ("p", "n", "c", "d")
-# sigma(dVT) = A / sqrt(W L) of the kit's mismatch library, in V um
-PELGROM = {"sg13_lv_nmos": 3.9e-3, "sg13_lv_pmos": 2.2e-3}
 
 # margin rule: 3 dB on dB rows, 5 deg on the phase margin, 10 % on MHz, uA and mV rows
 MARGIN = {"dB": ("abs", 3.0), "deg": ("abs", 5.0), "MHz": ("rel", 0.10), "uA": ("rel", 0.10), "mV": ("rel", 0.10)}
@@ -585,22 +583,22 @@ def headroom_misses(figures):
     return {point: found["headroom_mv"] for point, found in figures.items() if found["headroom_mv"] < 1e3 * HEADROOM_V}
 
 
-# a row whose best model figure misses its limit by more than the prediction tolerance can't be met
-TOLERANCE = {"gain_db": ("abs", 3.0), "gbw_mhz": ("rel", 0.20), "pm_deg": ("abs", 8.0), "idd_ua": ("rel", 0.10), "vos_sigma_mv": ("rel", 0.25), "cmrr_db": ("abs", 3.0)}
+# the check's figure that holds the tolerance of each row figure; the loops share theirs
+TOLERANCE_OF = {"gain_db": "gain_vnp_db", "gbw_mhz": "gbw_vnp_mhz", "pm_deg": "pm_vnp_deg"}
 
 
 def out_of_reach(context, figures):
-    """Rows that the model misses by more than its tolerance at some corner, with the figure there."""
+    """Rows that the model misses by more than the check's tolerance at some corner, with the figure there."""
     lines = []
     for row in context.spec.binding():
-        key = "cmrr_db" if row.sized.startswith("cmrr_") else row.sized
+        key = TOLERANCE_OF.get(row.sized, row.sized)
         if key not in TOLERANCE:
             continue
         kind, size = TOLERANCE[key]
         for corner in context.spec.corners:
             value = figures[corner.name][row.sized]
             limit = row.low if row.low is not None else row.high
-            slack = size if kind == "abs" else size * abs(limit)
+            slack = size * abs(limit) if kind == "relative" else size
             if (row.low is not None and value < row.low - slack) or (row.high is not None and value > row.high + slack):
                 lines.append(unmet_line(row, corner.name, value, "model"))
                 break
@@ -669,8 +667,8 @@ def run(spec, load, table_dir="build/gmid", benches="benches", runs_dir="build/s
             break
         # the model now carries what mismatch cost at each corner, and the figures that set the loop are run again
         area = record["devices"]["m1"]["w_um"] * record["devices"]["m1"]["l_um"]
-        corrections = Corrections(errors(predict(record, context_), measured, ROW_FIGURES))
         model = predict(record, context_)
+        corrections = Corrections(errors(model, measured, ROW_FIGURES))
         for corner, found in mismatched.items():
             for name, value in found.items():
                 if name.startswith("cmrr_"):
@@ -684,14 +682,15 @@ def run(spec, load, table_dir="build/gmid", benches="benches", runs_dir="build/s
 
     rows = judged(context_, measured, mismatched)
     misses = [unmet_line(row, rows[row.name][1], rows[row.name][2], "ngspice, derated") for row in context_.spec.binding() if row.name in rows and not rows[row.name][3]]
-    headroom = headroom_misses(predict(record, context_))
+    predicted = predict(record, context_)
+    headroom = headroom_misses(predicted)
     if misses:
         raise Unmet(misses)
     record["source"] = f"written by {command}; edit the specification, not this file"
     record["sizing"] = {
         "load_pf": round(load * 1e12, 6),
         "knobs": {name: round(value, 9) for name, value in knobs.items()},
-        "predicted": rounded(predict(record, context_)),
+        "predicted": rounded(predicted),
         "simulated": rounded(measured),
         "mismatch": rounded(mismatched or {}),
         "margins": {name: {"margin": round(margin, 3), "point": point, "figure": round(value, 3)} for name, (margin, point, value, _) in rows.items()},
