@@ -27,6 +27,34 @@ def test_grid_point_is_returned_exactly(nmos):
     assert nmos.look("gm", 2, 0.6, 0.3, 0) == pytest.approx(stored, rel=1e-6)
 
 
+def test_hermite_weights_at_the_middle():
+    # h00, h01, h10 and h11 at t = 1/2, worked by hand
+    assert tables.hermite(0.5) == pytest.approx((0.5, 0.5, 0.125, -0.125))
+    assert tables.hermite(0.0) == pytest.approx((1, 0, 0, 0))
+    assert tables.hermite(1.0) == pytest.approx((0, 1, 0, 0))
+
+
+@pytest.mark.parametrize("vds", [0.37, 0.5, 0.52, 1.0])
+def test_drain_follows_the_monotone_cubic(nmos, vds):
+    from scipy.interpolate import PchipInterpolator
+
+    # on the grid in L, VSB and VGS, a second computation along the whole drain axis
+    with np.load(CASES / "sg13_lv_nmos_tt.npz") as data:
+        line = data["gds"][2, 0, :, 60].astype(float)
+        drains = data["vds"]
+    assert nmos.look("gds", 2, 0.6, vds, 0) == pytest.approx(float(PchipInterpolator(drains, line)(vds)), rel=1e-9)
+
+
+def test_drain_slope_of_gds_is_not_the_chord(nmos):
+    # past the knee gds falls faster near the lower drain voltage than the chord between two grid points says,
+    # and the difference of gds between two inputs 18 mV apart is what the common-mode gain of the first stage turns on
+    low, high = (nmos.look("gds", 2, 0.6, vds, 0) for vds in (0.45, 0.6))
+    inner = [nmos.look("gds", 2, 0.6, vds, 0) for vds in (0.46, 0.478)]
+    chord = (high - low) / 0.15 * 0.018
+    assert high < inner[1] < inner[0] < low
+    assert (inner[1] - inner[0]) / chord > 1.2
+
+
 @pytest.mark.parametrize(
     "inside, outside",
     [

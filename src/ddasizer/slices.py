@@ -2,7 +2,7 @@ import bisect
 
 import numpy as np
 
-from .tables import PER_WIDTH, OutsideGrid
+from .tables import PER_WIDTH, OutsideGrid, hermite
 
 
 def weights(axis, value, label, path):
@@ -14,10 +14,11 @@ def weights(axis, value, label, path):
 
 
 class Slice:
-    """One device's table at one gate length, interpolated linearly in VSB, VDS and VGS.
+    """One device's table at one gate length, interpolated as the table is: linearly in VSB and VGS, by the table's monotone cubic in VDS.
 
-    The gate length is blended between its two neighbours in 1/L once, so a lookup
-    costs a few array reads instead of a four-dimensional interpolation.
+    The gate length is blended between its two neighbours in 1/L once, values
+    and VDS slopes alike, so a lookup costs a few array reads instead of a
+    four-dimensional interpolation.
     """
 
     def __init__(self, table, length):
@@ -29,20 +30,25 @@ class Slice:
         self.gates = np.asarray(self.vgs)
         self._diagonal = {}
         self.values = {name: (1 - fraction) * cube[index] + fraction * cube[index + 1] for name, cube in table.values.items()}
+        self.slopes = {name: (1 - fraction) * table.slopes(name)[index] + fraction * table.slopes(name)[index + 1] for name in table.values}
 
-    def curve(self, name, vds, vsb=0.0):
-        """A quantity along the whole VGS axis at one VDS and VSB."""
+    def curve(self, name, vds, vsb=0.0, gates=slice(None)):
+        """A quantity along the VGS axis (or the gates picked from it) at one VDS and VSB."""
         i, s = weights(self.vsb, vsb, "VSB", self.path)
         j, t = weights(self.vds, vds, "VDS", self.path)
-        cube = self.values[name]
-        low = (1 - t) * cube[i, j] + t * cube[i, j + 1]
-        high = (1 - t) * cube[i + 1, j] + t * cube[i + 1, j + 1]
-        return (1 - s) * low + s * high
+        step = self.vds[j + 1] - self.vds[j]
+        low, high, low_slope, high_slope = hermite(t)
+        values, slopes = self.values[name], self.slopes[name]
+
+        def at(row):
+            return low * values[row, j, gates] + high * values[row, j + 1, gates] + step * (low_slope * slopes[row, j, gates] + high_slope * slopes[row, j + 1, gates])
+
+        return (1 - s) * at(i) + s * at(i + 1)
 
     def look(self, name, vgs, vds, vsb=0.0):
         k, u = weights(self.vgs, vgs, "VGS", self.path)
-        line = self.curve(name, vds, vsb)
-        return float((1 - u) * line[k] + u * line[k + 1])
+        low, high = self.curve(name, vds, vsb, slice(k, k + 2))
+        return float((1 - u) * low + u * high)
 
     def gate(self, density, vds, vsb=0.0):
         """VGS that draws density (A per um of width) at one VDS and VSB."""
@@ -59,10 +65,11 @@ class Slice:
             gates = self.gates[self.gates <= self.vds[-1]]
             drains = np.asarray(self.vds)
             j = np.clip(np.searchsorted(drains, gates, side="right") - 1, 0, len(drains) - 2)
-            t = (gates - drains[j]) / (drains[j + 1] - drains[j])
+            step = drains[j + 1] - drains[j]
+            low, high, low_slope, high_slope = hermite((gates - drains[j]) / step)
             k = np.arange(len(gates))
-            cube = self.values["id"]
-            line = [(1 - t) * cube[row, j, k] + t * cube[row, j + 1, k] for row in (i, i + 1)]
+            values, slopes = self.values["id"], self.slopes["id"]
+            line = [low * values[row, j, k] + high * values[row, j + 1, k] + step * (low_slope * slopes[row, j, k] + high_slope * slopes[row, j + 1, k]) for row in (i, i + 1)]
             self._diagonal[key] = (gates, (1 - s) * line[0] + s * line[1])
         gates, line = self._diagonal[key]
         if not line[1] <= density <= line[-1]:

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
+from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 
 from . import files, sim
 
@@ -171,8 +171,26 @@ def save(path, arrays, lengths, vsb, corner):
     return files.write(path, fill)
 
 
+def drain_slopes(vds, values, axis):
+    """Slopes along VDS at the grid's drain voltages of the monotone cubic (pchip) through values."""
+    return PchipInterpolator(vds, values, axis=axis).derivative()(vds)
+
+
+def hermite(fraction):
+    """Weights of the two end values and the two end slopes (times the step) of a cubic Hermite segment."""
+    t = np.asarray(fraction, float)
+    return 2 * t**3 - 3 * t**2 + 1, -2 * t**3 + 3 * t**2, t**3 - 2 * t**2 + t, t**3 - t**2
+
+
 class Table:
-    """gm/ID table of one device at one corner; lookups interpolate in 1/L, VSB, VDS and VGS."""
+    """gm/ID table of one device at one corner.
+
+    Lookups are linear in 1/L, VSB and VGS. Along VDS they follow a monotone
+    cubic (pchip) through the drain voltages of the grid, because gds falls
+    steeply past the knee and a straight line between two drain voltages gets
+    the difference of gds between two devices a few mV apart wrong, on which
+    the common-mode gain of the first stage turns.
+    """
 
     def __init__(self, path):
         path = Path(path)
@@ -192,7 +210,13 @@ class Table:
         except (KeyError, ValueError, OSError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"{path}: not a complete table ({error})") from None
         self.path = path
+        self._slopes = {}
         self._interpolators = {}
+
+    def slopes(self, name):
+        if name not in self._slopes:
+            self._slopes[name] = drain_slopes(self.axes[2], self.values[name], axis=2)
+        return self._slopes[name]
 
     def look(self, name, length, vgs, vds, vsb=0.0):
         if name not in self.values:
@@ -203,5 +227,13 @@ class Table:
                 shown = 1 / value if label == "1/L" else value
                 raise OutsideGrid(f"{self.path}: {label if label != '1/L' else 'L'} = {shown:g} is outside the table")
         if name not in self._interpolators:
-            self._interpolators[name] = RegularGridInterpolator(self.axes, self.values[name])
-        return float(np.squeeze(self._interpolators[name](point)))
+            self._interpolators[name] = tuple(RegularGridInterpolator(self.axes, cube) for cube in (self.values[name], self.slopes(name)))
+
+        # the two drain voltages of the grid around vds, each blended linearly in the other axes
+        drains = self.axes[2]
+        low = min(max(int(np.searchsorted(drains, vds, side="right")) - 1, 0), len(drains) - 2)
+        step = drains[low + 1] - drains[low]
+        ends = [(1 / length, vsb, drains[low + side], vgs) for side in (0, 1)]
+        values, slopes = (interpolator(ends) for interpolator in self._interpolators[name])
+        weights = hermite(min(max((vds - drains[low]) / step, 0.0), 1.0))
+        return float(weights[0] * values[0] + weights[1] * values[1] + step * (weights[2] * slopes[0] + weights[3] * slopes[1]))

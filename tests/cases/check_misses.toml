@@ -2,6 +2,6 @@
 # the check prints them and fails once one of them falls within its tolerance
 
 [[miss]]
-corner = "ff_hot"
-figure = "cmrr_c_db"
-reason = "the c mode sits near a null at ff_hot (83.0 dB simulated, 79.1 dB predicted, 28 dB over its row), where the mirror and imbalance parts of the common-mode gain cancel to a few per cent, closer than the tables hold gds"
+corner = "fs"
+figure = "cmrr_p_db"
+reason = "the p mode sits in a deep null at fs (124.2 dB simulated, 107.0 dB predicted, 69 dB over its row), where the two parts of the common-mode gain cancel almost whole; ngspice's own device values in the same nodal model give 124.2 dB, the tables hold gm of the inputs 0.9 % low there, and that 0.9 % alone moves the prediction by 5.5 dB"
