@@ -30,7 +30,7 @@ class Slice:
         self.gates = np.asarray(self.vgs)
         self._diagonal = {}
         self.values = {name: (1 - fraction) * cube[index] + fraction * cube[index + 1] for name, cube in table.values.items()}
-        self.slopes = {name: (1 - fraction) * table.slopes(name)[index] + fraction * table.slopes(name)[index + 1] for name in table.values}
+        self.slopes = {name: (1 - fraction) * table.slopes(name, index) + fraction * table.slopes(name, index + 1) for name in table.values}
 
     def curve(self, name, vds, vsb=0.0, gates=slice(None)):
         """A quantity along the VGS axis (or the gates picked from it) at one VDS and VSB."""
@@ -46,9 +46,22 @@ class Slice:
         return (1 - s) * at(i) + s * at(i + 1)
 
     def look(self, name, vgs, vds, vsb=0.0):
+        i, s = weights(self.vsb, vsb, "VSB", self.path)
+        j, t = weights(self.vds, vds, "VDS", self.path)
         k, u = weights(self.vgs, vgs, "VGS", self.path)
-        low, high = self.curve(name, vds, vsb, slice(k, k + 2))
-        return float((1 - u) * low + u * high)
+        step = self.vds[j + 1] - self.vds[j]
+        low, high, low_slope, high_slope = (float(weight) for weight in hermite(t))
+
+        # the eight grid points around the point, as plain floats, since numpy costs more than it saves here
+        values = self.values[name][i : i + 2, j : j + 2, k : k + 2].tolist()
+        slopes = self.slopes[name][i : i + 2, j : j + 2, k : k + 2].tolist()
+        total = 0.0
+        for row, row_weight in ((0, 1 - s), (1, s)):
+            for column, column_weight in ((0, 1 - u), (1, u)):
+                along = low * values[row][0][column] + high * values[row][1][column]
+                along += step * (low_slope * slopes[row][0][column] + high_slope * slopes[row][1][column])
+                total += row_weight * column_weight * along
+        return total
 
     def gate(self, density, vds, vsb=0.0):
         """VGS that draws density (A per um of width) at one VDS and VSB."""

@@ -213,10 +213,15 @@ class Table:
         self._slopes = {}
         self._interpolators = {}
 
-    def slopes(self, name):
-        if name not in self._slopes:
-            self._slopes[name] = drain_slopes(self.axes[2], self.values[name], axis=2)
-        return self._slopes[name]
+    def slopes(self, name, row=None):
+        """VDS slopes of a quantity at the grid's drain voltages, at one gate length of the grid (row) or at all."""
+        rows = range(len(self.length)) if row is None else (row,)
+        for index in rows:
+            if (name, index) not in self._slopes:
+                self._slopes[name, index] = drain_slopes(self.axes[2], self.values[name][index], axis=1)
+        if row is not None:
+            return self._slopes[name, row]
+        return np.stack([self._slopes[name, index] for index in rows])
 
     def look(self, name, length, vgs, vds, vsb=0.0):
         if name not in self.values:
