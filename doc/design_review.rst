@@ -24,12 +24,12 @@ The design review of the architecture made twelve findings before any design wor
      - critical
      - CMRR has a systematic part. A common step moves both first-stage nodes by about 1/(gm7 R_tail), which left the c mode near 50 dB at ss_hot before any mismatch.
      - M9 runs at a higher current density than the mirror, so that the first-stage output sits slightly below the diode node and the two parts of the common-mode gain cancel in the main. The sizer predicts each mode's CMRR from the nodal model at the operating point that it solves from the tables, and sets M9's density and the tail length with it. The reports CMRR without and with mismatch and DDA attempts give the runs before the sizer.
-     - cmrr bench, 30 mismatch samples at all 7 corners and at sf and fs at 1.08 V, after extraction. On the sized record the least value is 55.8 dB (d mode at ss_cold), in the run ``signoff run signoff/dda.toml`` at commit f7cfdf1. ``ddasizer check dda`` holds the predicted CMRR of each mode without mismatch within 3 dB at 27 of 28 comparisons; the c mode at ff_hot, near a null, is a listed miss.
+     - cmrr bench, 30 mismatch samples at all 7 corners and at sf and fs at 1.08 V, after extraction. On the sized record the least value is 56.9 dB (d mode at ss_hot), in the run ``signoff run signoff/dda.toml`` at commit bd17b2e. ``ddasizer check dda`` holds the predicted CMRR of each mode without mismatch within 3 dB at 27 of 28 comparisons, the largest error being 0.60 dB. The p mode at fs, a deep null at 124.2 dB, is a listed miss (107.0 dB predicted), and the nodal model gives 124.2 dB there with ngspice's own device values.
    * - R3
      - major
      - A1 <= gm1/(2 gds1) is about 20 dB at ss_hot, so 27 dB per stage is out of reach, and a long M9 puts the second pole below GBW.
      - Cascoded M10 with its bias made on chip, a short M9, a first stage of about 20 dB, gain checked at every hot corner.
-     - ac bench at ss_hot and ff_hot after extraction, and gain_db_skew_low at fs and sf, 1.08 V, 125 C. The sizer holds gain at every corner and skewed point (55.3 dB at ss_hot after extraction on the sized record). The crossing ff, 125 C, 1.08 V is open.
+     - ac bench at ss_hot and ff_hot after extraction, and gain_db_skew_low at fs and sf, 1.08 V, 125 C. The sizer holds gain at every corner and skewed point (55.2 dB at ss_hot after extraction on the sized record of commit bd17b2e). The crossing ff, 125 C, 1.08 V is open.
    * - R4
      - critical for the BOR
      - An inverter whose input sits at vss drives its output high, so bor_n rises with VDD before the reference starts and releases reset in a dip.
@@ -74,7 +74,7 @@ The design review of the architecture made twelve findings before any design wor
      - minor
      - The tail had about 0.15 V of VDS at ss_cold, 15 mV over vdsat.
      - Tails at gm/ID of about 17.
-     - ``ddasizer size dda`` holds every saturated device at vdsat + 50 mV or more at the 7 corners and at sf and fs at 1.08 V, -40 C and 125 C, from the tables. In the model of the sized record the least is 50.1 mV (the sink at ss_cold). The record tuned on the benches had the tails at 55.1 mV and the sink below vdsat at ss_cold in the same model.
+     - ``ddasizer size dda`` holds every saturated device at vdsat + 50 mV or more at the 7 corners and at sf and fs at 1.08 V, -40 C and 125 C, from the tables. In the model of the sized record of commit bd17b2e the least is 50.0 mV (the sink at ss_cold). The record tuned on the benches had the tails at 55.1 mV and the sink below vdsat at ss_cold in the same model.
    * - R13
      - major
      - Trim groups shorted next to x put their gate capacitance on x. At ss_hot this is 72 fF with the shorted groups beside x and 4 fF with them at the driven end, out of a budget of 160 fF. Segments 0.3 um to 0.5 um wide are predicted up to 23 % off from tables made at 5 um.
@@ -89,7 +89,7 @@ The design review of the architecture made twelve findings before any design wor
      - critical for the sizer
      - The sizer's third pass had no stop rule and could not judge the mismatch rows. The second cut meets every binding row on the schematic without mismatch, with only 0.3 dB of c-mode CMRR and 1.8 % of GBW to spare. A sizer would stop there, and the CMRR row of 30 samples would then fail after extraction.
      - Schematic figures are derated by the measured loss on extraction, and a row passes only under the margin rule of the plan (section Verification). The mismatch rows are held last, at the sample counts of the specification. The sizer's budget is 10 runs a corner and two mismatch passes, and the signed-off record is kept until a new one passes ``signoff run``.
-     - ``ddasizer size dda`` (its runs per point and mismatch passes are in the record), and ``signoff run signoff/dda.toml`` on the sized record, which passed. Five margin rows are met and gate CI; gbw_mhz_margin, idd_ua_margin, cmrr_p_db_margin and cmrr_d_db_margin are not met and are stretch rows of the dda configuration.
+     - ``ddasizer size dda`` (its runs per point and mismatch passes are in the record), and ``signoff run signoff/dda.toml`` on the sized record, which passed. Six margin rows are met and gate CI. gbw_mhz_margin, idd_ua_margin and cmrr_d_db_margin are not met, and they are stretch rows of the dda configuration that stand in ``signoff/pending`` with their best figures.
    * - R16
      - major
      - The c-mode cancellation sets the first-stage output 20 mV to 26 mV below the diode node. The input devices whose drains sit on the first-stage output lose half of their 50 mV headroom margin, and a secant step toward more cancellation can take them out of saturation, where the CMRR drops (49.6 dB in the first cut).
@@ -168,8 +168,8 @@ Findings made while the DDA was built and signed off, each with the case that sh
    * - W2
      - major
      - The CMRR rows held only near a common mode of VDD/2. With the record of commit 940c525, at fs, 125 C, 1.08 V all inputs 50 mV above VDD/2 gave 46.6 dB in the c mode without mismatch, and at ss_cold 50 mV below gave 49.9 dB, because the tails kept 35 mV over vdsat at ss_cold and the input devices 75 mV at fs, 125 C, 1.08 V.
-     - Own rows for the four modes at VDD/2 - 50 mV and + 50 mV, 30 samples at every corner. The bias diode, the tails, M10 and M13 were made twice as wide, so that the tails keep at least 55 mV over vdsat. The rows are still not met, and they are stretch rows because the locked pending list takes no new row.
-     - cmrr bench with dcm at -0.05 and 0.05. In the run ``signoff run signoff/dda.toml`` at commit a063061 the least values over 30 samples were 54.2 dB (p), 53.8 dB (n) and 51.3 dB (c), all at ss_cold and VDD/2 - 50 mV; the d mode met its row with 55.5 dB. The headroom study bench gives the margins.
+     - Own rows for the four modes at VDD/2 - 50 mV and + 50 mV, 30 samples at every corner. The bias diode, the tails, M10 and M13 were made twice as wide, so that the tails keep at least 55 mV over vdsat. The record of commit bd17b2e meets the rows, and they gate CI.
+     - cmrr bench with dcm at -0.05 and 0.05. In the run ``signoff run signoff/dda.toml`` at commit a063061 the least values over 30 samples were 54.2 dB (p), 53.8 dB (n) and 51.3 dB (c), all at ss_cold and VDD/2 - 50 mV, and 55.5 dB (d). At commit bd17b2e they were 58.4 dB (p), 57.0 dB (n) and 57.2 dB (c) at ss_cold and 55.9 dB (d) at ss_hot, all at VDD/2 - 50 mV. The headroom study bench gives the margins.
    * - W3
      - major
      - The mirror was drawn m7 m8 m8 m7 in one row with one dummy finger a side and off centre in its N-well, and M9, whose current density against the mirror's sets the c-mode null, had no dummies. The kit's Monte Carlo has no stress or well-proximity terms, so no sample run shows this.

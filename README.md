@@ -66,13 +66,13 @@ The spines run from the left in the order vcas, pb, nc, ibias, tn, tp, vnn, vnp,
 
 Every port has a pin shape (10/2) inside its spine and a text (10/25) on it.
 
-`ddasizer centroid dda` reads the GDS alone. It extracts the wiring from GatPoly to Metal3 with KLayout, names each net by the port text on its spine, and takes the area-weighted centroid of the gates (GatPoly over Activ) on vpp, vpn, vnp and vnn. It finds m7, m8, m5 and m6 by their wiring: the mirror gates are on db, m7 has a diffusion on db and m8 one on da, and the tail gates are on ibias beside a diffusion on tp (m5) or tn (m6). The pairs vpp and vpn, vnp and vnn, vpp and vnp, m7 and m8, and m5 and m6 must each lie within 50 nm of each other, and a missing or unreadable layout or a group without gates fails. On the layout of commit f7cfdf1 `ddasizer centroid dda` prints every pair 0.0 nm apart.
+`ddasizer centroid dda` reads the GDS alone. It extracts the wiring from GatPoly to Metal3 with KLayout, names each net by the port text on its spine, and takes the area-weighted centroid of the gates (GatPoly over Activ) on vpp, vpn, vnp and vnn. It finds m7, m8, m5 and m6 by their wiring: the mirror gates are on db, m7 has a diffusion on db and m8 one on da, and the tail gates are on ibias beside a diffusion on tp (m5) or tn (m6). The pairs vpp and vpn, vnp and vnn, vpp and vnp, m7 and m8, and m5 and m6 must each lie within 50 nm of each other, and a missing or unreadable layout or a group without gates fails. On the layout of commit bd17b2e `ddasizer centroid dda` prints every pair 0.0 nm apart.
 
 The kit's PCell library prints a warning that the Python package psutil is missing each time a PCell is drawn. The warning has no effect on the layout.
 
 ## Tables and model
 
-`ddasizer tables` sweeps sg13_lv_nmos and sg13_lv_pmos (W = 5 um, one finger) at every corner of the specification and at the four skewed points (sf and fs at the lowest supply of the corners, at its coldest and hottest temperature). One ngspice process with one thread runs the VGS sweep at each VDS for one device, corner, L and VSB, in its own folder under `build/gmid/runs`, and `--workers` processes run at a time (two by default, every core in `make`). One more run at each point measures a cap_cmim of two sizes and an rppd of two lengths, and `build/gmid/passives_CORNER.json` keeps the MIM capacitance per um2 and per um of edge, the rppd sheet and end resistance, and the rppd body capacitance per um of length and in its heads. Each table holds id, gm, gds, gmb, cgg, cgs, cgd, cdd, cdg, vth and vdsat, the currents and capacitances per um of width. The kit's cgd and cdd are intrinsic only, so the gate-drain overlap is added to cgd and the overlap and drain junction to cdd. Lookups interpolate linearly in 1/L, VSB, VDS and VGS, and a point outside the grid raises `OutsideGrid`. A sweep that fails or comes back short stops the build, and no table is written then. A file that is not an npz archive, or one without every axis and quantity, is refused as not a table.
+`ddasizer tables` sweeps sg13_lv_nmos and sg13_lv_pmos (W = 5 um, one finger) at every corner of the specification and at the four skewed points (sf and fs at the lowest supply of the corners, at its coldest and hottest temperature). One ngspice process with one thread runs the VGS sweep at each VDS for one device, corner, L and VSB, in its own folder under `build/gmid/runs`, and `--workers` processes run at a time (two by default, every core in `make`). One more run at each point measures a cap_cmim of two sizes and an rppd of two lengths, and `build/gmid/passives_CORNER.json` keeps the MIM capacitance per um2 and per um of edge, the rppd sheet and end resistance, and the rppd body capacitance per um of length and in its heads. Each table holds id, gm, gds, gmb, cgg, cgs, cgd, cdd, cdg, vth and vdsat, the currents and capacitances per um of width. The kit's cgd and cdd are intrinsic only, so the gate-drain overlap is added to cgd and the overlap and drain junction to cdd. Lookups interpolate linearly in 1/L, VSB and VGS. Along VDS they follow a monotone cubic (pchip) through the grid's drain voltages, whose slopes at the grid points are worked out once for each table. Past the knee gds falls steeply with VDS, and a straight line between two drain voltages got the difference of gds between two input devices 18 mV apart about 5 % wrong, which was enough to move a CMRR near a null by 4 dB (below). A point outside the grid raises `OutsideGrid`. A sweep that fails or comes back short stops the build, and no table is written then. A file that is not an npz archive, or one without every axis and quantity, is refused as not a table.
 
 `--lengths` and `--vsb` cut the sweep to fewer points. Each value must be a number within the kit's gate lengths (0.13 um to 10 um) or within 0 V to 1.32 V, the highest supply that the tables sweep, and named once; `--workers` must be at least 1. A bad option stops the command with exit code 2 before any sweep. A sweep never replaces a table that holds a length or a bias that the sweep lacks: the command stops with exit code 2 and names the table, and `--out` writes the cut elsewhere, or `--force` replaces it.
 
@@ -89,21 +89,25 @@ The model in `src/ddasizer/model/` codes the relations of The Design of CMOS DDA
 
 `ddasizer check dda` builds its decks from `benches/`: it reads the load of each follower from `benches/ac.sp` and the load and frequency of `benches/cmrr.sp`, runs `benches/op.sp` with the node voltages, the device currents and the passives measured beside it, runs the cmrr bench without mismatch, and runs `benches/offset.sp` for the mismatch samples. It looks up each device in the tables at its simulated current density, and compares the predicted gain, GBW and phase margin of the loops through vnp and through vpn with the ac bench, and the CMRR of each mode with the cmrr bench, at every corner. The offset sigma is the Pelgrom budget of the four inputs and the mirror against 50 mismatch samples of the follower at each corner, and the supply current is predicted from the node voltages alone. It prints every comparison with its tolerance and the largest error of each figure, and it exits with 1 on any miss, on a failed simulation, on a bench that is missing or has no single follower per loop, or on a missing table.
 
-`--listed tests/cases/check_misses.toml` names the comparisons that are known to miss, each with its cause. They are printed as listed misses and do not fail the check, and a listed comparison that falls within its tolerance fails it, so that the list stays true. `make test` and the doubled_cc fault pass the list. The run `ddasizer check dda --listed tests/cases/check_misses.toml` on the sized record of commit f7cfdf1 gave the errors below.
+`--listed tests/cases/check_misses.toml` names the comparisons that are known to miss, each with its cause. They are printed as listed misses and do not fail the check, and a listed comparison that falls within its tolerance fails it, so that the list stays true. `make test` and the doubled_cc fault pass the list. The run `ddasizer check dda --listed tests/cases/check_misses.toml` on the sized record of commit bd17b2e gave the errors below.
 
 | figure | tolerance | largest error | at |
 |---|---|---|---|
-| gain_vnp_db, gain_vpn_db | 3 dB | 0.07 dB, predicted low | ss_hot |
-| gbw_vnp_mhz, gbw_vpn_mhz | 20 % | 5.0 %, predicted low | ff_cold |
-| pm_vnp_deg, pm_vpn_deg | 8 deg | 3.62 deg, predicted low | ss_cold |
-| idd_ua | 10 % | 0.2 %, predicted low | sf |
-| vos_sigma_mv | 25 % | 9.3 %, predicted low | ss_cold |
-| cmrr_p_db | 3 dB | 1.44 dB, predicted high | ff_hot |
-| cmrr_n_db | 3 dB | 0.92 dB, predicted low | ff_hot |
-| cmrr_c_db | 3 dB | 3.92 dB, predicted low (listed miss); 1.45 dB at ss_hot otherwise | ff_hot |
-| cmrr_d_db | 3 dB | 0.40 dB, predicted low | tt |
+| gain_vnp_db, gain_vpn_db | 3 dB | 0.04 dB, predicted low | ss_cold |
+| gbw_vnp_mhz, gbw_vpn_mhz | 20 % | 5.3 %, predicted low | ff_cold |
+| pm_vnp_deg, pm_vpn_deg | 8 deg | 3.91 deg, predicted low | ss_cold |
+| idd_ua | 10 % | 0.3 %, predicted low | ff_hot |
+| vos_sigma_mv | 25 % | 9.6 %, predicted low | ss_cold |
+| cmrr_p_db | 3 dB | 17.25 dB, predicted low (listed miss); 0.47 dB at tt otherwise | fs |
+| cmrr_n_db | 3 dB | 0.55 dB, predicted low | ff_hot |
+| cmrr_c_db | 3 dB | 0.52 dB, predicted high | ff_hot |
+| cmrr_d_db | 3 dB | 0.60 dB, predicted low | ff_cold |
 
-The one miss is the c mode at ff_hot, where the simulation gives 83.0 dB and the model 79.1 dB. There the mirror and imbalance parts of the common-mode gain cancel to a few per cent, so an error of a few per cent in the tables' gds moves the figure by several dB. On the previous record the c mode at ss_hot (82.4 dB), the n mode at ff_hot (95.7 dB) and the p mode at fs (98.8 dB) missed the same way. A finer VDS axis (0.25, 0.35, 0.4, 0.5 and 0.7 V added) brought the first within 1.8 dB, and the record's fingers near the tables' 5 um brought the errors of GBW from 17.5 % to 5 %. Interpolating gds in its logarithm along VDS, where it falls about exponentially past the knee, gave 2.56 dB for the c mode at ff_hot and 0.79 dB for the p mode there, when the check of this netlist was run with it. It was not taken: the sizer with that interpolation wrote a record a few per cent apart in most widths, and `signoff run signoff/dda.toml` on that record (not committed) missed cmrr_c_db_margin with 57.65 dB at ss_cold, a margin row that the committed record meets. The check runs on the schematic netlist, so the wiring is not in the model.
+The one miss is the p mode at fs, a deep null where the simulation gives 124.2 dB and the model 107.0 dB, 69 dB above the row. There the two parts of the common-mode gain cancel almost whole, and the residue turns on differences far below what the tables hold. A study run (a script outside the tool, not committed) stamped ngspice's own gm, gmb, gds and capacitances of every device, read at the op bench's operating point, into the same nodal model and got 124.2 dB, so the network is complete and the error lies in the tables. They hold gm of the input devices 0.9 % low at fs, and correcting that alone moves the prediction by 5.5 dB. Tables swept at the inputs' drawn finger width (5.365 um) and the mirror's (4.195 um) instead of 5 um left the inputs' gm 0.84 % low and gave 103.2 dB, so the finger width is not the cause. The comparison stays a listed miss.
+
+The miss of the previous record, the c mode at ff_hot with 83.0 dB simulated, was predicted 3.92 dB low with straight lines along VDS. The same study run gave 83.00 dB there with ngspice's own device values. The tables' gds of the four inputs were each 0.7 % low, which cancels, but the difference of gds between m1 (VDS 0.508 V) and m2 (0.526 V) came out 4.5 % smaller than in ngspice, because gds falls faster near 0.5 V than the straight line from 0.5 V to 0.6 V says. Three ways of interpolating along VDS were tried in the same study on that record, with the op bench's operating points at all 7 corners (largest CMRR error over the 28 comparisons): a cubic through the four nearest drain voltages overshot near the knee (5.11 dB, the c mode at ss_hot), the same cubic in the logarithm gave 2.97 dB, and the monotone cubic gave 0.66 dB. An earlier trial, gds interpolated in its logarithm, gave 2.56 dB for the c mode at ff_hot. The monotone cubic was taken in the tables and the sizer's slices alike, and the sizer was run again with it (section Sizing).
+
+The check runs on the schematic netlist, so the wiring is not in the model.
 
 ## Sizing
 
@@ -119,30 +123,30 @@ The model is the operating point of the follower solved from the gm/ID tables (`
 
 The sizer stops when every binding row holds with its margin, or when its budget of 10 deterministic runs a corner and two mismatch passes is spent. A row that misses its limit after the budget, or that the model misses by more than its prediction tolerance, ends the run with exit code 3, a line for each such row with its best figure, and no record written. Otherwise it writes the record with the sizes, the bias, a sizing block (the knobs, the model's figures and the ngspice figures at every point, the least figure of each mismatch row, each row's least margin in units of the margin rule, any headroom below the rule, and the ngspice runs), and a source field that names the command. The same specification gives the same record byte for byte: `make size` runs the sizer and compares its output with the committed record.
 
-The run `ddasizer size dda --spec signoff/dda.limits.toml --load 0.5p --workers 8 --out designs/dda.json`, which wrote the committed record, took 3 min 37 s on this machine with nothing else running.
+The run `ddasizer size dda --spec signoff/dda.limits.toml --load 0.5p --workers 8 --out build/size/dda.json` at commit 3af8411, which wrote a file equal to the committed record byte for byte, took 2 min 58 s on this machine with nothing else running.
 
 | pass | time | ngspice runs | least margin after it |
 |---|---|---|---|
-| first cut | 4.7 s | none | |
-| search, 400 candidates | 36.7 s | none | -2.02 (model, a shortfall counting four times) |
-| round 1 on the schematic | 1.8 s | 40 | -0.44 (idd_ua) |
-| search again, the model shifted | | none | -0.80 (model) |
-| round 2 on the schematic | 2.0 s | 40 | -0.11 (gbw_mhz) |
-| mismatch pass 1 | 31.1 s | 910 | -0.29 (cmrr_d_db) |
-| search again with the mismatch, then ac and op at the corners and ac, op and cmrr at the skewed points | | 26 | -0.49 (model) |
-| mismatch pass 2 | 35.2 s | 910 | 0.09 (cmrr_d_db) |
+| first cut | 6.4 s | none | |
+| search, 400 candidates | 35.2 s | none | -1.98 (model, a shortfall counting four times) |
+| round 1 on the schematic | 1.3 s | 40 | -0.45 (idd_ua) |
+| search again, the model shifted | | none | -0.76 (model) |
+| round 2 on the schematic | 1.3 s | 40 | 0.06 (gbw_mhz) |
+| mismatch pass 1 | 20.6 s | 910 | -0.32 (cmrr_d_db) |
+| search again with the mismatch, then ac and op at the corners and ac, op and cmrr at the skewed points | | 26 | -0.47 (model) |
+| mismatch pass 2 | 20.3 s | 910 | 0.13 (cmrr_d_db) |
 
-Each corner took its 10 deterministic runs and each skewed point 9, as the offset bench runs only at the corners. The record's ngspice figures are those of the final sizes: the loop figures and the current from the last runs, and at the corners the CMRR and offset from the last mismatch pass. The model passes took 41 s, against the plan's budget of 10 s, because each of the 400 candidates solves the operating point and both loops at the four points that bind the best so far, and at all 11 points when it beats it.
+The sizer prints the mismatch runs as a running count, so its line after the second pass says 1820. Each corner took its 10 deterministic runs and each skewed point 9, as the offset bench runs only at the corners. The record's ngspice figures are those of the final sizes: the loop figures and the current from the last runs, and at the corners the CMRR and offset from the last mismatch pass. The model passes took 42 s, against the plan's budget of 10 s, because each of the 400 candidates solves the operating point and both loops at the four points that bind the best so far, and at all 11 points when it beats it.
 
 The sizer was also run on points of our own in `tests/cases/`.
 
 | specification | load | result |
 |---|---|---|
-| `dda_1pf.limits.toml`: the rows of the specification with GBW at least 30 MHz | 1 pF (`--load 1p`, and `params = {cload = "1p"}` at every corner for signoff) | sized, least margin 0.34 (cmrr_d_db); `make cases` sizes it again and compares it with `tests/cases/dda_1pf.json` |
-| `dda_low.limits.toml`: supply current at most 130 uA, GBW at least 25 MHz, the other rows as the specification's | 0.5 pF | exit code 3: cmrr_d_db 53.58 dB at ss_cold after both mismatch passes (a miss, listed here) |
+| `dda_1pf.limits.toml`: the rows of the specification with GBW at least 30 MHz | 1 pF (`--load 1p`, and `params = {cload = "1p"}` at every corner for signoff) | sized, least margin 0.49 (cmrr_d_db); `make cases` sizes it again and compares it with `tests/cases/dda_1pf.json` |
+| `dda_low.limits.toml`: supply current at most 130 uA, GBW at least 25 MHz, the other rows as the specification's | 0.5 pF | exit code 3 after both mismatch passes: cmrr_p_db 51.98 dB and cmrr_c_db 51.76 dB at ss_hot, cmrr_d_db 49.87 dB at ss_cold, each derated (a miss, listed here; with straight lines along VDS it missed only cmrr_d_db, with 53.58 dB) |
 | `dda_fast.limits.toml`: 500 MHz at 300 uA | 0.5 pF | exit code 3 after the model passes, with seven rows that the model misses past its tolerance (GBW 334.6 MHz at tt); `tests/test_size.py` runs an equal point and checks that an existing record is left untouched |
 
-`signoff run tests/cases/dda_1pf.toml --only spec` judged the sized 1 pF point on the schematic at the 7 corners, with 100 offset and 30 CMRR samples: every row was met (least figures gain 56.9 dB, GBW 32.5 MHz and CMRR d 56.0 dB at ss_hot, PM 69.5 deg at ff_cold, 259 uA at ff_hot, offset sigma 1.70 mV). That run ends with SIGNOFF FAIL, because the point has no layout and signoff then fails every row as unbuilt, so CI holds the point through the sizer's own verification instead. The same check of the low-power point with its CMRR rows at 50 dB, run once outside CI, met every row with CMRR d 52.7 dB at ss_cold as its least figure.
+`signoff run tests/cases/dda_1pf.toml --only spec` at commit bd17b2e judged the sized 1 pF point on the schematic at the 7 corners, with 100 offset and 30 CMRR samples: every row was met (least figures gain 56.6 dB, GBW 33.7 MHz and CMRR d 56.5 dB at ss_hot, PM 69.2 deg at ff_cold, 263 uA at ff_hot, offset sigma 1.74 mV at ss_hot). That run ends with SIGNOFF FAIL, because the point has no layout and signoff then fails every row as unbuilt, so CI holds the point through the sizer's own verification instead. Before the lookup along VDS changed, the same check of the low-power point with its CMRR rows at 50 dB, run once outside CI, met every row with CMRR d 52.7 dB at ss_cold as its least figure; it was not run again.
 
 ## Results
 
@@ -157,34 +161,36 @@ The benches are plain ngspice decks in `benches/`, fed from `{vdd}` with every i
 
 The Tian probe is a zero-volt source between out and the fed-back input and a zero-ampere current source into that input. One ac run drives the source and one the current source, and the loop gain is -1/(1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2)). `tests/test_benches.py` compares the bench's phase margin with a second simulation at ff_cold, the follower through vnp driven on vpn (`tests/cases/follower.sp`): at the loop's crossover its gain must be 1/(2 sin(PM/2)) within 0.3 dB.
 
-The run `signoff run signoff/dda.toml` on the sized record of commit f7cfdf1 gave the figures below after extraction with wire resistance, with drc, lvs, pex and the three planted faults passing, and ended with SIGNOFF PASS (23 of 23 spec items). Offset is taken over 100 mismatch samples and CMRR over 30 at each corner. The ac figures are the least of the two loops. The rows at sf and fs, 1.08 V, -40 C and 125 C, the CMRR rows at VDD/2 - 50 mV and + 50 mV and the margin rows are the project's own.
+The run `signoff run signoff/dda.toml` on the sized record of commit bd17b2e gave the figures below after extraction with wire resistance, with drc, lvs, pex and the three planted faults passing, and ended with SIGNOFF PASS (28 of 28 spec items). Offset is taken over 100 mismatch samples and CMRR over 30 at each corner. The ac figures are the least of the two loops. The rows at sf and fs, 1.08 V, -40 C and 125 C, the CMRR rows at VDD/2 - 50 mV and + 50 mV and the margin rows are the project's own.
 
 | figure | worst value | at | limit | with its margin |
 |---|---|---|---|---|
-| gain_db | 55.3 dB | ss_hot | at least 50 | 53, met |
-| gbw_mhz | 51.9 MHz | ss_hot | at least 50 | 55, not met (stretch row) |
-| pm_deg | 62.6 deg | ff_cold | at least 55 | 60, met |
-| idd_ua | 287 uA | ff_hot | at most 300 | 270, not met (stretch row) |
-| vos_sigma_mv | 1.84 mV | ss_hot | at most 3 | 2.7, met |
-| cmrr_p_db | 57.0 dB | ss_cold | at least 55 | 58, not met (stretch row) |
-| cmrr_n_db | 58.7 dB | ss_cold | at least 55 | 58, met |
-| cmrr_c_db | 58.1 dB | ss_cold | at least 55 | 58, met |
-| cmrr_d_db | 55.8 dB | ss_cold | at least 55 | 58, not met (stretch row) |
-| gain_db at sf and fs, 1.08 V | 55.2 dB | fs, 125 C | at least 50 | |
-| gbw_mhz at sf and fs, 1.08 V | 56.5 MHz | sf, 125 C | at least 50 | |
-| pm_deg at sf and fs, 1.08 V | 68.7 deg | sf, -40 C | at least 55 | |
-| vos_sigma_mv at sf and fs, 1.08 V | 1.85 mV | sf, 125 C | at most 3 | |
-| cmrr_d_db at sf and fs, 1.08 V | 56.2 dB | sf, -40 C | at least 55 (the least of the four modes) | |
-| cmrr_p_db at VDD/2 +- 50 mV | 55.1 dB | ss_cold, - 50 mV | at least 55 (stretch) | |
-| cmrr_n_db at VDD/2 +- 50 mV | 56.5 dB | ss_cold, - 50 mV | at least 55 (stretch) | |
-| cmrr_c_db at VDD/2 +- 50 mV | 56.0 dB | ss_cold, - 50 mV | at least 55 (stretch) | |
-| cmrr_d_db at VDD/2 +- 50 mV | 53.9 dB | ss_cold, - 50 mV | at least 55 (stretch, not met) | |
-| vos_sys_mv | 2.14 mV | ss_hot | at most 2 (stretch, open) | |
-| area_um2 | 19633 um2 | | at most 5000 (stretch, open) | |
+| gain_db | 55.2 dB | ss_hot | at least 50 | 53, met |
+| gbw_mhz | 52.0 MHz | ss_hot | at least 50 | 55, not met (stretch row) |
+| pm_deg | 62.7 deg | ff_cold | at least 55 | 60, met |
+| idd_ua | 284 uA | ff_hot | at most 300 | 270, not met (stretch row) |
+| vos_sigma_mv | 1.70 mV | ss_hot | at most 3 | 2.7, met |
+| cmrr_p_db | 59.7 dB | ss_cold | at least 55 | 58, met |
+| cmrr_n_db | 58.5 dB | ss_cold | at least 55 | 58, met |
+| cmrr_c_db | 58.5 dB | ss_cold | at least 55 | 58, met |
+| cmrr_d_db | 56.9 dB | ss_hot | at least 55 | 58, not met (stretch row) |
+| gain_db at sf and fs, 1.08 V | 55.1 dB | fs, 125 C | at least 50 | |
+| gbw_mhz at sf and fs, 1.08 V | 56.6 MHz | sf, 125 C | at least 50 | |
+| pm_deg at sf and fs, 1.08 V | 68.9 deg | sf, -40 C | at least 55 | |
+| vos_sigma_mv at sf and fs, 1.08 V | 1.71 mV | sf, 125 C | at most 3 | |
+| cmrr_d_db at sf and fs, 1.08 V | 57.4 dB | fs, 125 C | at least 55 (the least of the four modes) | |
+| cmrr_p_db at VDD/2 +- 50 mV | 58.4 dB | ss_cold, - 50 mV | at least 55 | |
+| cmrr_n_db at VDD/2 +- 50 mV | 57.0 dB | ss_cold, - 50 mV | at least 55 | |
+| cmrr_c_db at VDD/2 +- 50 mV | 57.2 dB | ss_cold, - 50 mV | at least 55 | |
+| cmrr_d_db at VDD/2 +- 50 mV | 55.9 dB | ss_hot, - 50 mV | at least 55 | |
+| vos_sys_mv | 2.32 mV | ss_hot | at most 2 (stretch, open) | |
+| area_um2 | 19893 um2 | | at most 5000 (stretch, open) | |
 
-The margin rule asks each binding row to hold with 3 dB, 5 deg or 10 % at its worst corner after extraction. Five of the nine margin rows are met and gate CI. The other four are stretch rows of `signoff/dda.toml`, because the locked pending list takes no new row, and the sizer stopped at its budget with the d mode 0.09 margins over its limit. Extraction cost this cell less phase margin than the sizer assumed: 67.0 deg on the schematic against 62.6 deg after extraction at ff_cold, where the previous cell lost 10.9 deg.
+The margin rule asks each binding row to hold with 3 dB, 5 deg or 10 % at its worst corner after extraction. Six of the nine margin rows are met and gate CI. The other three (GBW, supply current and the d mode) are stretch rows of `signoff/dda.toml` and stand in `signoff/pending` with their best figures. The sizer stopped at its budget with the d mode 0.13 margins over its limit. The four CMRR rows at VDD/2 +- 50 mV are met by this record and gate CI, although the sizer does not hold them. Extraction cost this cell less phase margin than the sizer assumed: 67.4 deg on the schematic against 62.7 deg after extraction at ff_cold, where the previous cell lost 10.9 deg.
 
-The CMRR rows rely on M9 running at a higher current density than the mirror (1.23 times in the sizer's terms), which cancels most of the systematic common-mode gain and costs the systematic offset. The sized cell differs from the record that was tuned on the benches (report DDA attempts): its inputs are 38.2/1.5 um against 48/2 um, its tails 98.3/6 um mirrored from a 28.59/6 um diode, its mirror 33.76/0.35 um, M9 131.56/0.35 um, and its sink 366.8/4 um in fingers of about 5 um, so the tables' finger width fits every device. In the model every saturated device keeps at least 50.1 mV over vdsat at every corner and skewed point, the least being the sink at ss_cold and its cascode at sf and fs at 1.08 V and 125 C (50.8 mV).
+The CMRR rows rely on M9 running at a higher current density than the mirror (1.26 times in the sizer's terms), which cancels most of the systematic common-mode gain and costs the systematic offset. The sized cell differs from the record that was tuned on the benches (report DDA attempts): its inputs are 42.92/1.5 um against 48/2 um, its tails 98/6 um mirrored from a 28.59/6 um diode, its mirror 33.56/0.35 um, M9 126.49/0.35 um, and its sink 362.4/4 um in fingers of about 5 um, so the tables' finger width fits every device. In the model every saturated device keeps at least 50.0 mV over vdsat at every corner and skewed point, the least being the sink at ss_cold and its cascode at fs, 1.08 V and 125 C (50.8 mV).
+
+The sizer's first record (commit f7cfdf1, straight lines along VDS) passed the same run with 23 spec items, when the rows at VDD/2 +- 50 mV and the p-mode margin row were still stretch rows: GBW 51.9 MHz, 287 uA, CMRR p 57.0 dB and d 55.8 dB at ss_cold, and d 53.9 dB at VDD/2 - 50 mV.
 
 ## Sign-off
 

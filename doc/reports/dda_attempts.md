@@ -180,3 +180,5 @@ The `_skew_low` rows are met as well, the least being the c mode with 57.0 dB at
 ## The sizer's record
 
 From commit f7cfdf1 `designs/dda.json` is written by `ddasizer size dda` from the specification, and the record tuned on the benches that this report follows is retired. The README, section Sizing, gives the sizer's runs, and the section Results the sign-off figures of its record.
+
+From commit bd17b2e the tables are read along VDS by a monotone cubic instead of straight lines, and the sizer wrote a new record from the same specification (inputs 42.92/1.5 um, M9 126.49/0.35 um, Cc 21.02 um a side). The README, section Results, gives its sign-off figures.
