@@ -103,7 +103,7 @@ The model in `src/ddasizer/model/` codes the relations of The Design of CMOS DDA
 | cmrr_c_db | 3 dB | 0.52 dB, predicted high | ff_hot |
 | cmrr_d_db | 3 dB | 0.60 dB, predicted low | ff_cold |
 
-The one miss is the p mode at fs, a deep null where the simulation gives 124.2 dB and the model 107.0 dB, 69 dB above the row. There the two parts of the common-mode gain cancel almost whole, and the residue turns on differences far below what the tables hold. A study run (a script outside the tool, not committed) stamped ngspice's own gm, gmb, gds and capacitances of every device, read at the op bench's operating point, into the same nodal model and got 124.2 dB, so the network is complete and the error lies in the tables. They hold gm of the input devices 0.9 % low at fs, and correcting that alone moves the prediction by 5.5 dB. Tables swept at the inputs' drawn finger width (5.365 um) and the mirror's (4.195 um) instead of 5 um left the inputs' gm 0.84 % low and gave 103.2 dB, so the finger width is not the cause. The comparison stays a listed miss.
+The one miss is the p mode at fs, a deep null where the simulation gives 124.2 dB and the model 107.0 dB, 69 dB above the row. There the two parts of the common-mode gain cancel almost whole, and the residue turns on differences far below what the tables hold. A study run (a script outside the tool, not committed) stamped ngspice's own gm, gmb, gds and capacitances of every device, read at the op bench's operating point, into the same nodal model and got 124.2 dB, so the network is complete and the error lies in the tables. They hold gm of the input devices 0.9 % low at fs, and correcting that alone moves the prediction by 5.5 dB. Tables swept at the inputs' drawn finger width (5.365 um) and the mirror's (4.195 um) instead of 5 um left the inputs' gm 0.84 % low and gave 103.2 dB, so the finger width is not the cause. The 0.9 % comes from the straight lines along VSB, whose grid steps 0.2 V past the inputs' 0.334 V. The same study with monotone cubics along VSB and VGS as well held the inputs' gm within 0.06 % and predicted 111.9 dB, still 12.3 dB short. The comparison stays a listed miss. That lookup was not taken here. It changes every record again, and the tables of every drawn finger width that the repairs of the sizer ask for are the place for it.
 
 The miss of the previous record, the c mode at ff_hot with 83.0 dB simulated, was predicted 3.92 dB low with straight lines along VDS. The same study run gave 83.00 dB there with ngspice's own device values. The tables' gds of the four inputs were each 0.7 % low, which cancels, but the difference of gds between m1 (VDS 0.508 V) and m2 (0.526 V) came out 4.5 % smaller than in ngspice, because gds falls faster near 0.5 V than the straight line from 0.5 V to 0.6 V says. Three ways of interpolating along VDS were tried in the same study on that record, with the op bench's operating points at all 7 corners (largest CMRR error over the 28 comparisons): a cubic through the four nearest drain voltages overshot near the knee (5.11 dB, the c mode at ss_hot), the same cubic in the logarithm gave 2.97 dB, and the monotone cubic gave 0.66 dB. An earlier trial, gds interpolated in its logarithm, gave 2.56 dB for the c mode at ff_hot. The monotone cubic was taken in the tables and the sizer's slices alike, and the sizer was run again with it (section Sizing).
 
