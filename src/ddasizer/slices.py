@@ -32,8 +32,8 @@ class Slice:
         self.values = {name: (1 - fraction) * cube[index] + fraction * cube[index + 1] for name, cube in table.values.items()}
         self.slopes = {name: (1 - fraction) * table.slopes(name, index) + fraction * table.slopes(name, index + 1) for name in table.values}
 
-    def curve(self, name, vds, vsb=0.0, gates=slice(None)):
-        """A quantity along the VGS axis (or the gates picked from it) at one VDS and VSB."""
+    def curve(self, name, vds, vsb=0.0):
+        """A quantity along the whole VGS axis at one VDS and VSB."""
         i, s = weights(self.vsb, vsb, "VSB", self.path)
         j, t = weights(self.vds, vds, "VDS", self.path)
         step = self.vds[j + 1] - self.vds[j]
@@ -41,7 +41,7 @@ class Slice:
         values, slopes = self.values[name], self.slopes[name]
 
         def at(row):
-            return low * values[row, j, gates] + high * values[row, j + 1, gates] + step * (low_slope * slopes[row, j, gates] + high_slope * slopes[row, j + 1, gates])
+            return low * values[row, j] + high * values[row, j + 1] + step * (low_slope * slopes[row, j] + high_slope * slopes[row, j + 1])
 
         return (1 - s) * at(i) + s * at(i + 1)
 

@@ -185,11 +185,9 @@ def hermite(fraction):
 class Table:
     """gm/ID table of one device at one corner.
 
-    Lookups are linear in 1/L, VSB and VGS. Along VDS they follow a monotone
-    cubic (pchip) through the drain voltages of the grid, because gds falls
-    steeply past the knee and a straight line between two drain voltages gets
-    the difference of gds between two devices a few mV apart wrong, on which
-    the common-mode gain of the first stage turns.
+    Lookups are linear in 1/L, VSB and VGS, and follow a monotone cubic (pchip)
+    along VDS, where gds falls steeply past the knee and a straight line gets
+    the difference of gds between two devices a few mV apart wrong.
     """
 
     def __init__(self, path):
