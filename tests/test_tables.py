@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.interpolate import PchipInterpolator
 
 from ddasizer import check, operating, sim, tables
 from ddasizer.cli import main
@@ -36,8 +37,6 @@ def test_hermite_weights_at_the_middle():
 
 @pytest.mark.parametrize("vds", [0.37, 0.5, 0.52, 1.0])
 def test_drain_follows_the_monotone_cubic(nmos, vds):
-    from scipy.interpolate import PchipInterpolator
-
     # on the grid in L, VSB and VGS, a second computation along the whole drain axis
     with np.load(CASES / "sg13_lv_nmos_tt.npz") as data:
         line = data["gds"][2, 0, :, 60].astype(float)

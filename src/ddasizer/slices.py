@@ -1,16 +1,6 @@
-import bisect
-
 import numpy as np
 
-from .tables import PER_WIDTH, OutsideGrid, hermite
-
-
-def weights(axis, value, label, path):
-    """Index of the grid cell that holds value and the fraction across it; axis is a list."""
-    if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
-        raise OutsideGrid(f"{path}: {label} = {value:g} is outside the table")
-    index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
-    return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+from .tables import PER_WIDTH, OutsideGrid, hermite, weights
 
 
 class Slice:

@@ -1,3 +1,4 @@
+import bisect
 import sys
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
@@ -171,6 +172,14 @@ def save(path, arrays, lengths, vsb, corner):
     return files.write(path, fill)
 
 
+def weights(axis, value, label, path):
+    """Index of the grid cell that holds value and the fraction across it."""
+    if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
+        raise OutsideGrid(f"{path}: {label} = {value:g} is outside the table")
+    index = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+    return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+
 def drain_slopes(vds, values, axis):
     """Slopes along VDS at the grid's drain voltages of the monotone cubic (pchip) through values."""
     return PchipInterpolator(vds, values, axis=axis).derivative()(vds)
@@ -234,9 +243,9 @@ class Table:
 
         # the two drain voltages of the grid around vds, each blended linearly in the other axes
         drains = self.axes[2]
-        low = min(max(int(np.searchsorted(drains, vds, side="right")) - 1, 0), len(drains) - 2)
+        low, fraction = weights(drains, vds, "VDS", self.path)
         step = drains[low + 1] - drains[low]
         ends = [(1 / length, vsb, drains[low + side], vgs) for side in (0, 1)]
         values, slopes = (interpolator(ends) for interpolator in self._interpolators[name])
-        weights = hermite(min(max((vds - drains[low]) / step, 0.0), 1.0))
-        return float(weights[0] * values[0] + weights[1] * values[1] + step * (weights[2] * slopes[0] + weights[3] * slopes[1]))
+        first, second, first_slope, second_slope = hermite(fraction)
+        return float(first * values[0] + second * values[1] + step * (first_slope * slopes[0] + second_slope * slopes[1]))
