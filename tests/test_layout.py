@@ -1,4 +1,6 @@
 import json
+import os
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -64,9 +66,9 @@ def test_centroid_of_absent_device_fails():
 def test_drawn_fingers_follow_the_pattern(record):
     _, drawing = render(record)
     rows = {}
-    for name, x, y, row in drawing.fingers:
-        if row is not None and name != "dummy":
-            rows.setdefault(row, []).append((x, name))
+    for finger in drawing.fingers:
+        if finger.row is not None and finger.device != "dummy":
+            rows.setdefault(finger.row, []).append((finger.x, finger.device))
     drawn = [[name for _, name in sorted(rows[row])][::2] for row in sorted(rows)]
     assert drawn == quad_pattern(record["devices"]["m1"]["ng"] // 4)
 
@@ -75,7 +77,7 @@ def test_guard_ring_closed_around_quad(record, gds):
     _, layout = gds
     _, drawing = render(record)
     ptap = region(layout, "activ") & region(layout, "psd")
-    inputs = [(x, y) for name, x, y, _ in drawing.fingers if name in ("m1", "m2", "m3", "m4")]
+    inputs = [(finger.x, finger.y) for finger in drawing.fingers if finger.device in ("m1", "m2", "m3", "m4")]
     assert len(inputs) == 32
     assert closed_around(ptap, inputs)
 
@@ -84,7 +86,7 @@ def test_well_ring_closed_around_mirror(record, gds):
     _, layout = gds
     _, drawing = render(record)
     ntap = (region(layout, "activ") & region(layout, "nwell")) - region(layout, "psd")
-    mirror = [(x, y) for name, x, y, _ in drawing.fingers if name in ("m7", "m8")]
+    mirror = [(finger.x, finger.y) for finger in drawing.fingers if finger.device in ("m7", "m8")]
     assert len(mirror) == record["devices"]["m7"]["ng"] + record["devices"]["m8"]["ng"]
     assert closed_around(ntap, mirror)
 
@@ -152,7 +154,7 @@ def row_of(width_nm, nets):
 def test_tracks_spread_over_a_tall_row():
     # five 200 nm tracks in a 6 um row: 6000 - 2 x 100 - 5 x 200 = 4800 nm of room, gaps of 1200 nm
     tracks = row_of(6000, ["s", "a", "s", "b", "s", "c", "s", "d"])
-    ys = sorted(track["y"] for track in tracks.values())
+    ys = sorted(track.y for track in tracks.values())
     assert len(ys) == 5
     assert [high - low for low, high in zip(ys, ys[1:])] == [1400] * 4
     assert ys[0] == 200 and ys[-1] == 5800
@@ -162,7 +164,7 @@ def test_tracks_of_a_short_row_keep_the_wire_space():
     from ddasizer.layout import rules
 
     tracks = row_of(1000, ["s", "a", "s", "b", "s", "c", "s", "d"])
-    ys = sorted(track["y"] for track in tracks.values())
+    ys = sorted(track.y for track in tracks.values())
     assert [high - low for low, high in zip(ys, ys[1:])] == [rules.WIRE + rules.WIRE_SPACE] * 4
 
 
@@ -172,3 +174,45 @@ def test_sink_rows_hold_at_most_their_fingers(count, rows):
 
     assert SINK_FINGERS == 11
     assert shares(count, SINK_FINGERS) == rows
+
+
+def kit_decks():
+    root = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks"
+    return "\n".join(path.read_text(errors="replace") for path in sorted(root.rglob("*.drc"))), json.loads((root / "sg13g2_tech_default.json").read_text())
+
+
+def test_rule_names_are_the_kits():
+    # each name the generator reads is a rule of the kit's DRC deck, with the value that the deck checks
+    from ddasizer.layout import rules
+
+    text, deck = kit_decks()
+    values = deck.get("drc_rules", deck)
+    loaded = rules.load()
+    for name, rule in rules.KIT_RULES.items():
+        # the deck names the Metaln rules once for each layer, from M2 up
+        dotted = rule.replace("_", ".", 1)
+        named = {dotted, dotted.replace("Mn.", "M2.").replace("Vn.", "V2.")}
+        assert any(f"Rule {each}" in text or f'"{each}"' in text for each in named), dotted
+        power = 2 if name == "METAL_MIN_AREA" else 1
+        assert loaded[name] == round(float(values[rule]) * 1000**power), rule
+
+
+def test_contact_space_clears_the_array_rule():
+    from ddasizer.layout import rules
+
+    params = rules.techparams()
+    assert rules.CONT_SPACE > params["Cnt_b1"] * 1000 > params["Cnt_b"] * 1000
+
+
+@pytest.mark.parametrize("change, message", [(None, "no rule Cnt_f"), ("nokit", "no ihp-sg13g2 kit")])
+def test_rules_without_the_kit_fail(monkeypatch, tmp_path, change, message):
+    from ddasizer.layout import KitError, rules
+
+    if change is None:
+        params = rules.techparams()
+        del params["Cnt_f"]
+        monkeypatch.setattr(rules, "techparams", lambda: params)
+    else:
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / change))
+    with pytest.raises(KitError, match=message):
+        rules.load()

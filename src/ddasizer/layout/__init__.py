@@ -2,8 +2,8 @@ import klayout.db as db
 
 from .. import files
 from . import kit
-from .kit import KitError
-from .primitives import LAYERS, LayoutError
+from .errors import KitError, LayoutError
+from .primitives import LAYERS
 
 __all__ = ["KitError", "LayoutError", "render", "write"]
 
@@ -26,8 +26,8 @@ def render(record):
         top.shapes(layer).insert(region.merged())
     for name, x, y, text in sorted(drawing.canvas.labels):
         top.shapes(layout.layer(*LAYERS[name])).insert(db.Text(text, db.Trans(x, y)))
-    for name, params, x, y in drawing.instances:
-        top.insert(db.CellInstArray(kit.pcell(layout, name, params).cell_index(), db.Trans(x, y)))
+    for instance in drawing.instances:
+        top.insert(db.CellInstArray(kit.pcell(layout, instance.name, instance.params).cell_index(), db.Trans(instance.x, instance.y)))
     top.flatten(True)
     return layout, drawing
 

@@ -2,8 +2,9 @@ from dataclasses import dataclass, field
 
 from ..topology import CELLS
 from . import kit, rules
+from .errors import LayoutError
 from .placer import chain, dummy_row, padded, quad_pattern, unit_row
-from .primitives import Canvas, LayoutError, Row, drop, mos_row, place_via, ring
+from .primitives import Canvas, Finger, Instance, Row, Track, drop, mos_row, place_via, ring
 from .router import route
 
 TRACK_WIDTHS = {"vdd": 600, "vss": 600, "out": 400}
@@ -37,23 +38,23 @@ class Block:
         own = self.canvas.bbox()
         if own:
             boxes.append(own)
-        for _, y, width, x in self.tracks:
-            boxes.append((x, y - width // 2, x, y + width // 2))
+        for track in self.tracks:
+            boxes.append((track.x, track.y - track.width // 2, track.x, track.y + track.width // 2))
         return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
 
     def add(self, other, dx, dy):
         self.canvas.merge(other.canvas, dx, dy)
-        self.tracks += [(net, y + dy, width, x + dx) for net, y, width, x in other.tracks]
-        self.fingers += [(name, x + dx, y + dy, row) for name, x, y, row in other.fingers]
-        self.instances += [(name, params, x + dx, y + dy) for name, params, x, y in other.instances]
+        self.tracks += [track.moved(dx, dy) for track in other.tracks]
+        self.fingers += [finger.moved(dx, dy) for finger in other.fingers]
+        self.instances += [instance.moved(dx, dy) for instance in other.instances]
         self.extents += [(x1 + dx, y1 + dy, x2 + dx, y2 + dy) for x1, y1, x2, y2 in other.extents]
 
 
 def row_block(row, label=None):
     drawn = mos_row(row, TRACK_WIDTHS)
     block = Block(drawn.canvas)
-    block.tracks = [(net, track["y"], track["width"], track["x"]) for net, track in drawn.tracks.items()]
-    block.fingers = [(name, x, y, label) for name, x, y in drawn.fingers]
+    block.tracks = list(drawn.tracks.values())
+    block.fingers = [Finger(finger.device, finger.x, finger.y, label) for finger in drawn.fingers]
     return block
 
 
@@ -80,7 +81,7 @@ def ringed(block, kind, net):
     sides = ring(block.canvas, (x1 - RING_MARGIN, y1 - RING_MARGIN, x2 + RING_MARGIN, y2 + RING_MARGIN), kind)
 
     # tie the ring to its net where the net's lowest track crosses the right side
-    y = min(track[1] for track in block.tracks if track[0] == net)
+    y = min(track.y for track in block.tracks if track.net == net)
     drop(block.canvas, sides["right"], y, y)
     block.extents.append(sides["outer"])
     return block
@@ -93,7 +94,7 @@ def passives(record):
     cc_params = {"w": f"{cc['w_um']:g}u", "l": f"{cc['l_um']:g}u"}
     rz_params = {"w": f"{rz['w_um']:g}u", "l": f"{rz['l_um']:g}u", "b": 0}
     cc_box = kit.extent("cmim", cc_params)
-    block.instances.append(("cmim", cc_params, 0, 0))
+    block.instances.append(Instance("cmim", cc_params, 0, 0))
     block.extents.append(cc_box)
     width, height = cc_box[2] - 600, cc_box[3] - 600
 
@@ -101,7 +102,7 @@ def passives(record):
     tab_x = cc_box[2] + 2200
     canvas.box("metal5", cc_box[2] - 600, 0, tab_x + 600, 1200)
     stack_down(canvas, tab_x, 600)
-    block.tracks.append(("out", 600, TRACK_WIDTHS["out"], tab_x))
+    block.tracks.append(Track("out", 600, TRACK_WIDTHS["out"], tab_x))
 
     # top plate (z) through a TopMetal1 strap, a TopVia1 and a Metal5 island
     strap_end = cc_box[2] + 5400
@@ -112,18 +113,18 @@ def passives(record):
     island = half + rules.TOPVIA_M5_ENCLOSURE
     canvas.box("metal5", via_x - island, via_y - island, via_x + island, via_y + island)
     stack_down(canvas, via_x, via_y)
-    block.tracks.append(("z", via_y, rules.WIRE, via_x))
+    block.tracks.append(Track("z", via_y, rules.WIRE, via_x))
 
     # zero resistor beside the capacitor; its Metal1 pads sit 330 nm inside the ends of the PCell
     rz_box = kit.extent("rppd", rz_params)
     rz_x = strap_end + 1500 - rz_box[0]
     rz_y = 3000
-    block.instances.append(("rppd", rz_params, rz_x, rz_y))
+    block.instances.append(Instance("rppd", rz_params, rz_x, rz_y))
     block.extents.append((rz_box[0] + rz_x, rz_box[1] + rz_y, rz_box[2] + rz_x, rz_box[3] + rz_y))
     pad_x = rz_x + (rz_box[0] + rz_box[2]) // 2
     for net, pad_y in (("da", rz_y + rz_box[1] + 330), ("z", rz_y + rz_box[3] - 330)):
         drop(canvas, pad_x, pad_y, pad_y)
-        block.tracks.append((net, pad_y, rules.WIRE, pad_x))
+        block.tracks.append(Track(net, pad_y, rules.WIRE, pad_x))
     return block
 
 

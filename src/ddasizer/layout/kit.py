@@ -4,13 +4,9 @@ import tempfile
 
 import klayout.db as db
 
-from .primitives import LayoutError
+from .errors import KitError, LayoutError
 
 _library = None
-
-
-class KitError(LayoutError):
-    pass
 
 
 def library():

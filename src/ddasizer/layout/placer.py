@@ -1,4 +1,5 @@
-from .primitives import LayoutError, Row, Segment
+from .errors import LayoutError
+from .primitives import Row, Segment
 
 
 def quad_pattern(units):

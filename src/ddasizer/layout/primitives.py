@@ -1,6 +1,7 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from . import rules
+from .errors import LayoutError
 
 LAYERS = {
     "activ": (1, 0),
@@ -23,10 +24,6 @@ LAYERS = {
 LAYERS["metal2.pin"] = (10, 2)
 LAYERS["metal2.label"] = (10, 25)
 VIAS = {"via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"), "via3": ("metal3", "metal4"), "via4": ("metal4", "metal5")}
-
-
-class LayoutError(Exception):
-    pass
 
 
 def snap(value):
@@ -78,8 +75,9 @@ def contact_run(canvas, low, high, at, vertical):
     return start, start + span
 
 
-def wire(canvas, layer, x, y1, y2, width=rules.WIRE):
+def wire(canvas, layer, x, y1, y2, width=None):
     # vertical wire between two via centres, grown to the minimum area
+    width = width or rules.WIRE
     low, high = min(y1, y2) - rules.VIA // 2 - rules.VIA_ENDCAP, max(y1, y2) + rules.VIA // 2 + rules.VIA_ENDCAP
     shortfall = -(-rules.METAL_MIN_AREA // width) - (high - low)
     if shortfall > 0:
@@ -141,6 +139,43 @@ def ring(canvas, inner, kind):
     return {"left": outer[0] + middle, "right": x2 + middle, "bottom": outer[1] + middle, "top": y2 + middle, "outer": outer}
 
 
+@dataclass(frozen=True)
+class Track:
+    """A horizontal Metal3 run of one net; x is its leftmost via."""
+
+    net: str
+    y: int
+    width: int
+    x: int
+
+    def moved(self, dx, dy):
+        return replace(self, x=self.x + dx, y=self.y + dy)
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str
+    x: int
+    y: int
+    row: object = None
+
+    def moved(self, dx, dy):
+        return replace(self, x=self.x + dx, y=self.y + dy)
+
+
+@dataclass(frozen=True)
+class Instance:
+    """A kit PCell placed with its origin at (x, y)."""
+
+    name: str
+    params: dict
+    x: int
+    y: int
+
+    def moved(self, dx, dy):
+        return replace(self, x=self.x + dx, y=self.y + dy)
+
+
 @dataclass
 class Segment:
     length: int
@@ -194,7 +229,7 @@ def mos_row(row, track_widths):
             x += strip
             if index < len(segment.gates):
                 gates.append((x + segment.length // 2, segment.gates[index], segment))
-                fingers.append((segment.devices[index], x + segment.length // 2, segment.width // 2))
+                fingers.append(Finger(segment.devices[index], x + segment.length // 2, segment.width // 2))
                 x += segment.length
         canvas.box("activ", start, 0, x, segment.width)
         extents.append((start, x))
@@ -274,21 +309,20 @@ def mos_row(row, track_widths):
     widths = [track_widths.get(net, rules.WIRE) for net in order]
     room = top - 2 * TRACK_INSET - sum(widths)
     space = max(rules.WIRE_SPACE, room // max(1, len(order) - 1) // 10 * 10)
-    tracks = {}
+    heights, starts = {}, {}
     cursor = TRACK_INSET
     for net, width in zip(order, widths):
-        tracks[net] = {"y": snap(cursor + width / 2), "width": width, "x": None}
+        heights[net] = snap(cursor + width / 2)
         cursor += width + space
 
     def connect(x, y_from, net):
-        track = tracks[net]
-        drop(canvas, x, y_from, track["y"])
-        track["x"] = x if track["x"] is None else min(track["x"], x)
+        drop(canvas, x, y_from, heights[net])
+        starts[net] = min(starts.get(net, x), x)
 
     edge = rules.VIA // 2 + rules.M1_ENDCAP
     for index, (centre, net, _) in enumerate(strips):
         low, high = strip_metal[index]
-        connect(centre, min(max(tracks[net]["y"], low + edge), high - edge), net)
+        connect(centre, min(max(heights[net], low + edge), high - edge), net)
     used = set()
     for net, place in level_of.items():
         centre = next(c for c, n, _ in gates if n == net and c not in used)
@@ -296,4 +330,8 @@ def mos_row(row, track_widths):
         connect(centre, bar_y(place), net)
     if row.tap:
         connect(-TAP_VIA_INSET, tap_y, row.tap)
+    idle = [net for net in order if net not in starts]
+    if idle:
+        raise LayoutError(f"tracks without a connection: {' '.join(idle)}")
+    tracks = {net: Track(net, heights[net], width, starts[net]) for net, width in zip(order, widths)}
     return Drawn(canvas, tracks, fingers)

@@ -1,8 +1,23 @@
+from dataclasses import dataclass
+
 from . import rules
-from .primitives import LayoutError, place_via, snap
+from .errors import LayoutError
+from .primitives import place_via, snap
 
 SPINE_SPACE = 300
-END = rules.VIA // 2 + rules.VIA_ENDCAP
+
+
+@dataclass(frozen=True)
+class Spine:
+    net: str
+    centre: int
+    width: int
+
+
+@dataclass(frozen=True)
+class Pin:
+    net: str
+    box: tuple
 
 
 def via_array(canvas, layer, x1, y1, x2, y2):
@@ -19,12 +34,12 @@ def via_array(canvas, layer, x1, y1, x2, y2):
 def route(canvas, tracks, x0, order, widths, ports):
     """Join the tracks of each net with a vertical Metal2 spine right of x0.
 
-    tracks are (net, y, width, x) with x the leftmost via on the track; every
-    track runs on Metal3 from there to its net's spine. Spines take the order
-    given, so that matched nets sit side by side, and each port gets a pin on
-    its spine.
+    Every track runs on Metal3 from its leftmost via to its net's spine. Spines
+    take the order given, so that matched nets sit side by side, and each port
+    gets a pin on its spine.
     """
-    nets = {track[0] for track in tracks}
+    end = rules.VIA // 2 + rules.VIA_ENDCAP
+    nets = {track.net for track in tracks}
     missing = [port for port in ports if port not in nets]
     if missing:
         raise LayoutError(f"ports without a track: {' '.join(missing)}")
@@ -34,24 +49,25 @@ def route(canvas, tracks, x0, order, widths, ports):
     x = x0
     for net in ordered:
         width = widths.get(net, rules.WIRE)
-        spines[net] = (x + width // 2, width)
+        spines[net] = Spine(net, x + width // 2, width)
         x += width + SPINE_SPACE
 
     reach = {}
-    for net, y, width, start in tracks:
-        centre, spine_width = spines[net]
-        if start + END > centre:
+    for track in tracks:
+        net, y, width, start = track.net, track.y, track.width, track.x
+        centre, spine_width = spines[net].centre, spines[net].width
+        if start + end > centre:
             raise LayoutError(f"a {net} track at y {y} starts right of its spine")
         half = width // 2
-        canvas.box("metal3", start - END, y - half, centre + max(spine_width // 2, END), y + half)
+        canvas.box("metal3", start - end, y - half, centre + max(spine_width // 2, end), y + half)
         inset = 5
         via_array(canvas, "via2", centre - spine_width // 2 + inset, y - half + inset, centre + spine_width // 2 - inset, y + half - inset)
         low, high = reach.get(net, (y, y))
-        reach[net] = (min(low, y - max(half, END)), max(high, y + max(half, END)))
+        reach[net] = (min(low, y - max(half, end)), max(high, y + max(half, end)))
 
     pins = {}
     for net in ordered:
-        centre, width = spines[net]
+        centre, width = spines[net].centre, spines[net].width
         low, high = reach[net]
         if net in ports and high - low < 1200:
             high = low + 1200
@@ -60,5 +76,5 @@ def route(canvas, tracks, x0, order, widths, ports):
             pin = (centre - width // 2 + 10, high - 1000, centre + width // 2 - 10, high - 200)
             canvas.box("metal2.pin", *pin)
             canvas.label("metal2.label", centre, high - 600, net)
-            pins[net] = pin
+            pins[net] = Pin(net, pin)
     return spines, pins

@@ -1,0 +1,6 @@
+class LayoutError(Exception):
+    pass
+
+
+class KitError(LayoutError):
+    pass
