@@ -170,10 +170,9 @@ def test_tracks_of_a_short_row_keep_the_wire_space():
 
 @pytest.mark.parametrize("count, rows", [(32, [11, 11, 10]), (11, [11]), (12, [6, 6]), (1, [1])])
 def test_sink_rows_hold_at_most_their_fingers(count, rows):
-    from ddasizer.layout.dda import SINK_FINGERS, shares
+    from ddasizer.layout.dda import shares
 
-    assert SINK_FINGERS == 11
-    assert shares(count, SINK_FINGERS) == rows
+    assert shares(count, 11) == rows
 
 
 def kit_decks():

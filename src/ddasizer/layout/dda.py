@@ -22,7 +22,6 @@ RING_MARGIN = 500
 SPINE_OFFSET = 1500
 # over the NWell enclosure of P+ (310 nm) and of N+ (240 nm)
 WELL_MARGIN = 400
-SINK_FINGERS = 11
 
 
 @dataclass
@@ -151,25 +150,21 @@ def build(record):
     rows.append(row_block(dummy_row(quad_rows[0], "vss")))
     quad = ringed(stack(rows, ROW_GAP), "p", "vss")
 
-    # tails in rows of one unit each of m5 and m6, in the unit order that gives them one centroid
+    # tails in rows of two units each of m5 and m6, in the unit order that gives them one centroid
     units = units_of(("m5", "m6"), ng)
-    parts = [units[index:index + 2] for index in range(0, len(units), 2)]
+    parts = [units[index:index + 4] for index in range(0, len(units), 4)]
     tails = stack([row_block(unit_row(record, cell, part, "n", tap="vss")) for part in parts], ROW_GAP)
 
-    # cascoded sink in rows of at most SINK_FINGERS, cascode, bias diode and bias branches
-    sink = [row_block(Row([chain(record, cell, [("m10", count, False)])], "n", "vss")) for count in shares(ng["m10"], SINK_FINGERS)]
-    bias = row_block(
-        Row(
-            [
-                chain(record, cell, [("m12", ng["m12"], False)]),
-                chain(record, cell, [("m13", ng["m13"], True), ("m11", ng["m11"], False)]),
-                chain(record, cell, [("m16", ng["m16"], False)]),
-            ],
-            "n",
-            "vss",
-            BIAS_ORDER,
-        )
-    )
+    # bias diode and branches in one row, the cascode and its gate's diode in another
+    branches = row_block(Row([chain(record, cell, [("m13", ng["m13"], True), ("m11", ng["m11"], False)])], "n", "vss", BIAS_ORDER))
+    cascode = row_block(Row([chain(record, cell, [("m12", ng["m12"], False)]), chain(record, cell, [("m16", ng["m16"], False)])], "n", "vss", BIAS_ORDER))
+
+    # sink rows as wide as the widest of the rows above
+    widest = max(width(block) for block in (tails, branches, cascode))
+    one = width(row_block(Row([chain(record, cell, [("m10", 1, False)])], "n", "vss")))
+    two = width(row_block(Row([chain(record, cell, [("m10", 2, False)])], "n", "vss")))
+    most = max(1, 1 + (widest - one) // (two - one))
+    sink = [row_block(Row([chain(record, cell, [("m10", count, False)])], "n", "vss")) for count in shares(ng["m10"], most)]
     # the cascode's bias pair sits in its own well below, so that pb and vcas stay far from out
     bias_pmos = welled(row_block(Row([chain(record, cell, [("m14", ng["m14"], True), ("m15", ng["m15"], False)])], "p", "vdd")))
 
@@ -179,13 +174,18 @@ def build(record):
     mirror = ringed(stack(mirror_rows, ROW_GAP), "n", "vdd")
 
     # bias and sink at the bottom, the quad between its tails and its mirror, the compensation on top
-    nmos = stack([bias, *sink, tails, quad], BLOCK_GAP)
+    nmos = stack([cascode, branches, *sink, tails, quad], BLOCK_GAP)
     pmos = welled(stack([mirror, output], BLOCK_GAP, centred=True))
     whole = stack([bias_pmos, nmos, pmos, passives(record)], WELL_GAP)
 
     x_right = max(box[2] for box in [whole.canvas.bbox()] + whole.extents)
     route(whole.canvas, whole.tracks, x_right + SPINE_OFFSET, SPINE_ORDER, SPINE_WIDTHS, cell.ports)
     return whole
+
+
+def width(block):
+    box = block.bbox()
+    return box[2] - box[0]
 
 
 def quad_tracks(cell, units):

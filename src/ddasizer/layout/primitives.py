@@ -301,8 +301,10 @@ def mos_row(row, track_widths):
         tap_strip(canvas, -TAP_OVERHANG, row_end, tap_y, "p" if row.kind == "n" else "n")
 
     # one track per net, stacked upwards from the bottom of the active area
-    order = list(row.order)
-    for net in [net for _, net, _ in strips] + [net for _, net, _ in gates] + ([row.tap] if row.tap else []):
+    # the row's order first, for the nets that the row has
+    used = [net for _, net, _ in strips] + [net for _, net, _ in gates] + ([row.tap] if row.tap else [])
+    order = [net for net in row.order if net in used]
+    for net in used:
         if net not in order:
             order.append(net)
     # spread over the height of the active area where it has room, which cuts the coupling of neighbours
