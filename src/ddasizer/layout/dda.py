@@ -5,12 +5,14 @@ from . import kit, rules
 from .errors import LayoutError
 from .placer import chain, dummy_row, padded, quad_pattern, unit_row
 from .primitives import Canvas, Finger, Instance, Row, Track, drop, mos_row, place_via, ring
-from .router import route
+from .router import overhang, route, spines_for
 
 TRACK_WIDTHS = {"vdd": 600, "vss": 600, "out": 400}
 SPINE_WIDTHS = {"vdd": 1000, "vss": 1000, "out": 400}
 # db runs between the two supplies, away from the inputs and from da, whose neighbours are vdd and z
 SPINE_ORDER = ("vcas", "pb", "nc", "ibias", "tn", "tp", "vnn", "vnp", "vpn", "vpp", "vss", "db", "vdd", "da", "z", "out")
+# nets of both columns cross between them above the quad, the tail nodes lowest and out farthest from them
+BRIDGE_ORDER = ("tp", "tn", "vss", "vdd", "out")
 # out is kept off the bias nets by vdd and da in the output row
 OUTPUT_ORDER = ("out", "vdd", "da")
 # and off pb and vcas by vss in the bias row
@@ -173,14 +175,90 @@ def build(record):
     mirror_rows = [row_block(unit_row(record, cell, units, "p", dummies=2)) for units in two_rows(("m7", "m8"), ng)]
     mirror = ringed(stack(mirror_rows, ROW_GAP), "n", "vdd")
 
-    # bias and sink at the bottom, the quad between its tails and its mirror, the compensation on top
-    nmos = stack([cascode, branches, *sink, tails, quad], BLOCK_GAP)
+    # two columns: the NMOS current sources on the left, the signal path on the right,
+    # with the tails beside the quad and a channel above them where the columns' shared nets cross;
+    # sink rows fill the left column up to the quad's height, and the small bias rows go where the columns are shortest
     pmos = welled(stack([mirror, output], BLOCK_GAP, centred=True))
-    whole = stack([bias_pmos, nmos, pmos, passives(record)], WELL_GAP)
+    lower = {"left": [tails], "right": [quad]}
+    upper = {"left": [], "right": [pmos, passives(record)]}
+    rows = list(sink)
+    while rows and column_height(lower["left"] + rows[:1]) <= column_height(lower["right"]):
+        lower["left"].append(rows.pop(0))
+    upper["left"] = rows + [branches]
+    for block in (cascode, bias_pmos):
+        shorter = min(("left", "right"), key=lambda side: column_height(upper[side]))
+        upper[shorter].append(block)
+    return two_columns({side: column(blocks) for side, blocks in lower.items()}, {side: column(blocks) for side, blocks in upper.items()}, cell.ports)
 
-    x_right = max(box[2] for box in [whole.canvas.bbox()] + whole.extents)
-    route(whole.canvas, whole.tracks, x_right + SPINE_OFFSET, SPINE_ORDER, SPINE_WIDTHS, cell.ports)
+
+def column(blocks):
+    # a well block keeps the well gap from its neighbours
+    whole = blocks[0]
+    for block in blocks[1:]:
+        gap = WELL_GAP if is_welled(block) or is_welled(whole) else BLOCK_GAP
+        whole = stack([whole, block], gap)
     return whole
+
+
+def column_height(blocks):
+    return height(column(blocks)) if blocks else 0
+
+
+def is_welled(block):
+    return "nwell" in block.canvas.boxes
+
+
+def two_columns(lower, upper, ports):
+    columns = {side: Block() for side in ("left", "right")}
+    nets = {}
+    for side in columns:
+        for block in (lower[side], upper[side]):
+            nets.setdefault(side, set()).update(track.net for track in block.tracks)
+    shared = [net for net in BRIDGE_ORDER if net in nets["left"] and net in nets["right"]] + sorted(nets["left"] & nets["right"] - set(BRIDGE_ORDER))
+
+    # the channel: one track a shared net, clear of the blocks below and above
+    floor = max(height(lower[side]) for side in columns) + BLOCK_GAP
+    levels, cursor = {}, floor
+    for net in shared:
+        track = TRACK_WIDTHS.get(net, rules.WIRE)
+        levels[net] = cursor + track // 2
+        cursor += track + rules.WIRE_SPACE
+    ceiling = cursor - rules.WIRE_SPACE + BLOCK_GAP
+    for side in columns:
+        box = lower[side].bbox()
+        columns[side].add(lower[side], -box[0], -box[1])
+        box = upper[side].bbox()
+        columns[side].add(upper[side], -box[0], ceiling - box[1])
+
+    # the left column's spines sit between the columns, the right column's at the right edge
+    left_edge = right_of(columns["left"]) + SPINE_OFFSET
+    spines = {"left": spines_for(nets["left"], left_edge, SPINE_ORDER, SPINE_WIDTHS)}
+    right_start = max(spine.centre + spine.width // 2 for spine in spines["left"].values()) + SPINE_OFFSET
+    whole = Block()
+    whole.add(columns["left"], 0, 0)
+    whole.add(columns["right"], right_start, 0)
+    spines["right"] = spines_for(nets["right"], right_of(whole) + SPINE_OFFSET, SPINE_ORDER, SPINE_WIDTHS)
+
+    # each shared net's bridge joins its two spines; the pins are on the right column's spines
+    end = overhang()
+    tracks = {"left": [track for track in whole.tracks if track.x < right_start], "right": [track for track in whole.tracks if track.x >= right_start]}
+    for net in shared:
+        track = TRACK_WIDTHS.get(net, rules.WIRE)
+        spine = spines["left"][net]
+        tracks["left"].append(Track(net, levels[net], track, spine.centre - max(end, spine.width // 2)))
+        tracks["right"].append(Track(net, levels[net], track, spine.centre))
+    route(whole.canvas, tracks["left"], spines["left"], [port for port in ports if port in nets["left"] and port not in nets["right"]])
+    route(whole.canvas, tracks["right"], spines["right"], [port for port in ports if port in nets["right"]])
+    return whole
+
+
+def height(block):
+    box = block.bbox()
+    return box[3] - box[1]
+
+
+def right_of(block):
+    return max(box[2] for box in [block.canvas.bbox(), block.bbox()] + block.extents)
 
 
 def width(block):

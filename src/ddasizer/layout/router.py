@@ -31,26 +31,36 @@ def via_array(canvas, layer, x1, y1, x2, y2):
             place_via(canvas, layer, x0 + column * pitch, y0 + line * pitch)
 
 
-def route(canvas, tracks, x0, order, widths, ports):
-    """Join the tracks of each net with a vertical Metal2 spine right of x0.
+def overhang():
+    # how far a track runs past its end vias
+    return rules.VIA // 2 + rules.VIA_ENDCAP
 
-    Every track runs on Metal3 from its leftmost via to its net's spine. Spines
-    take the order given, so that matched nets sit side by side, and each port
-    gets a pin on its spine.
-    """
-    end = rules.VIA // 2 + rules.VIA_ENDCAP
-    nets = {track.net for track in tracks}
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise LayoutError(f"ports without a track: {' '.join(missing)}")
-    ordered = [net for net in order if net in nets] + sorted(nets - set(order))
 
+def spines_for(nets, x0, order, widths):
+    """Vertical Metal2 spines right of x0 for the nets, in the order given, so that matched nets sit side by side."""
+    ordered = [net for net in order if net in nets] + sorted(set(nets) - set(order))
     spines = {}
     x = x0
     for net in ordered:
         width = widths.get(net, rules.WIRE)
         spines[net] = Spine(net, x + width // 2, width)
         x += width + SPINE_SPACE
+    return spines
+
+
+def route(canvas, tracks, spines, ports):
+    """Join the tracks of each net to its spine, and put a pin on the spine of each port.
+
+    Every track runs on Metal3 from its leftmost via to its net's spine.
+    """
+    end = overhang()
+    nets = {track.net for track in tracks}
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise LayoutError(f"ports without a track: {' '.join(missing)}")
+    unplaced = sorted(nets - set(spines))
+    if unplaced:
+        raise LayoutError(f"tracks without a spine: {' '.join(unplaced)}")
 
     reach = {}
     for track in tracks:
@@ -66,7 +76,7 @@ def route(canvas, tracks, x0, order, widths, ports):
         reach[net] = (min(low, y - max(half, end)), max(high, y + max(half, end)))
 
     pins = {}
-    for net in ordered:
+    for net in [net for net in spines if net in nets]:
         centre, width = spines[net].centre, spines[net].width
         low, high = reach[net]
         if net in ports and high - low < 1200:
@@ -77,4 +87,4 @@ def route(canvas, tracks, x0, order, widths, ports):
             canvas.box("metal2.pin", *pin)
             canvas.label("metal2.label", centre, high - 600, net)
             pins[net] = Pin(net, pin)
-    return spines, pins
+    return pins
