@@ -88,44 +88,32 @@ def ringed(block, kind, net):
     return block
 
 
-def passives(record):
-    cc, rz = record["devices"]["cc"], record["devices"]["rz"]
+def resistor(record):
+    """The zero resistor, with the landing of the capacitor's top plate (z) beside it at the height of its z pad."""
+    rz = record["devices"]["rz"]
+    params = {"w": f"{rz['w_um']:g}u", "l": f"{rz['l_um']:g}u", "b": 0}
     block = Block()
     canvas = block.canvas
-    cc_params = {"w": f"{cc['w_um']:g}u", "l": f"{cc['l_um']:g}u"}
-    rz_params = {"w": f"{rz['w_um']:g}u", "l": f"{rz['l_um']:g}u", "b": 0}
-    cc_box = kit.extent("cmim", cc_params)
-    block.instances.append(Instance("cmim", cc_params, 0, 0))
-    block.extents.append(cc_box)
-    width, height = cc_box[2] - 600, cc_box[3] - 600
+    box = kit.extent("rppd", params)
+    landing_x = 0
+    rz_x, rz_y = landing_x + 1500 - box[0], -box[1]
+    block.instances.append(Instance("rppd", params, rz_x, rz_y))
+    block.extents.append((box[0] + rz_x, box[1] + rz_y, box[2] + rz_x, box[3] + rz_y))
 
-    # bottom plate (out) through a Metal5 tab and a via stack down to Metal3
-    tab_x = cc_box[2] + 2200
-    canvas.box("metal5", cc_box[2] - 600, 0, tab_x + 600, 1200)
-    stack_down(canvas, tab_x, 600)
-    block.tracks.append(Track("out", 600, TRACK_WIDTHS["out"], tab_x))
-
-    # top plate (z) through a TopMetal1 strap, a TopVia1 and a Metal5 island
-    strap_end = cc_box[2] + 5400
-    via_x, via_y = strap_end - 1000, height - 1500
-    canvas.box("topmetal1", width - 3000, height - 2450, strap_end, height - 550)
-    half = rules.TOPVIA // 2
-    canvas.box("topvia1", via_x - half, via_y - half, via_x + half, via_y + half)
-    island = half + rules.TOPVIA_M5_ENCLOSURE
-    canvas.box("metal5", via_x - island, via_y - island, via_x + island, via_y + island)
-    stack_down(canvas, via_x, via_y)
-    block.tracks.append(Track("z", via_y, rules.WIRE, via_x))
-
-    # zero resistor beside the capacitor; its Metal1 pads sit 330 nm inside the ends of the PCell
-    rz_box = kit.extent("rppd", rz_params)
-    rz_x = strap_end + 1500 - rz_box[0]
-    rz_y = 3000
-    block.instances.append(Instance("rppd", rz_params, rz_x, rz_y))
-    block.extents.append((rz_box[0] + rz_x, rz_box[1] + rz_y, rz_box[2] + rz_x, rz_box[3] + rz_y))
-    pad_x = rz_x + (rz_box[0] + rz_box[2]) // 2
-    for net, pad_y in (("da", rz_y + rz_box[1] + 330), ("z", rz_y + rz_box[3] - 330)):
+    # Metal1 pads 330 nm inside the ends of the PCell
+    pad_x = rz_x + (box[0] + box[2]) // 2
+    da_y, z_y = rz_y + box[1] + 330, rz_y + box[3] - 330
+    for net, pad_y in (("da", da_y), ("z", z_y)):
         drop(canvas, pad_x, pad_y, pad_y)
-        block.tracks.append(Track(net, pad_y, rules.WIRE, pad_x))
+    block.tracks.append(Track("da", da_y, rules.WIRE, pad_x))
+
+    # TopVia1 and a Metal5 island over the stack down to the z track
+    half = rules.TOPVIA // 2
+    canvas.box("topvia1", landing_x - half, z_y - half, landing_x + half, z_y + half)
+    island = half + rules.TOPVIA_M5_ENCLOSURE
+    canvas.box("metal5", landing_x - island, z_y - island, landing_x + island, z_y + island)
+    stack_down(canvas, landing_x, z_y)
+    block.tracks.append(Track("z", z_y, rules.WIRE, landing_x))
     return block
 
 
@@ -180,7 +168,7 @@ def build(record):
     # sink rows fill the left column up to the quad's height, and the small bias rows go where the columns are shortest
     pmos = welled(stack([mirror, output], BLOCK_GAP, centred=True))
     lower = {"left": [tails], "right": [quad]}
-    upper = {"left": [], "right": [pmos, passives(record)]}
+    upper = {"left": [], "right": [resistor(record), pmos]}
     rows = list(sink)
     while rows and column_height(lower["left"] + rows[:1]) <= column_height(lower["right"]):
         lower["left"].append(rows.pop(0))
@@ -188,7 +176,7 @@ def build(record):
     for block in (cascode, bias_pmos):
         shorter = min(("left", "right"), key=lambda side: column_height(upper[side]))
         upper[shorter].append(block)
-    return two_columns({side: column(blocks) for side, blocks in lower.items()}, {side: column(blocks) for side, blocks in upper.items()}, cell.ports)
+    return two_columns({side: column(blocks) for side, blocks in lower.items()}, {side: column(blocks) for side, blocks in upper.items()}, cell.ports, record["devices"]["cc"])
 
 
 def column(blocks):
@@ -208,12 +196,14 @@ def is_welled(block):
     return "nwell" in block.canvas.boxes
 
 
-def two_columns(lower, upper, ports):
+def two_columns(lower, upper, ports, cc):
     columns = {side: Block() for side in ("left", "right")}
     nets = {}
     for side in columns:
         for block in (lower[side], upper[side]):
             nets.setdefault(side, set()).update(track.net for track in block.tracks)
+    # the capacitor over the left column brings out there
+    nets["left"].add("out")
     shared = [net for net in BRIDGE_ORDER if net in nets["left"] and net in nets["right"]] + sorted(nets["left"] & nets["right"] - set(BRIDGE_ORDER))
 
     # the channel: one track a shared net, clear of the blocks below and above
@@ -242,6 +232,7 @@ def two_columns(lower, upper, ports):
     # each shared net's bridge joins its two spines; the pins are on the right column's spines
     end = overhang()
     tracks = {"left": [track for track in whole.tracks if track.x < right_start], "right": [track for track in whole.tracks if track.x >= right_start]}
+    tracks["left"].append(capacitor(whole, cc, right_of(columns["left"]), ceiling, spines["left"]["out"], tracks["left"]))
     for net in shared:
         track = TRACK_WIDTHS.get(net, rules.WIRE)
         spine = spines["left"][net]
@@ -250,6 +241,36 @@ def two_columns(lower, upper, ports):
     route(whole.canvas, tracks["left"], spines["left"], [port for port in ports if port in nets["left"] and port not in nets["right"]])
     route(whole.canvas, tracks["right"], spines["right"], [port for port in ports if port in nets["right"]])
     return whole
+
+
+def capacitor(whole, cc, right, bottom, spine, tracks):
+    """Cc over the left column's upper part, against its right edge; its bottom plate reaches the out spine
+    on Metal5 at a height that no other track of the column takes, and a TopMetal1 strap joins its top plate
+    to the landing beside the zero resistor. Returns the out track at the spine."""
+    params = {"w": f"{cc['w_um']:g}u", "l": f"{cc['l_um']:g}u"}
+    box = kit.extent("cmim", params)
+    x, y = right - box[2], bottom - box[1]
+    whole.instances.append(Instance("cmim", params, x, y))
+    plate = (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
+    whole.extents.append(plate)
+    canvas = whole.canvas
+
+    # top plate: the strap runs at the height of the z landing, which must lie inside the plate
+    landing = min((track for track in whole.tracks if track.net == "z"), key=lambda track: track.x)
+    if not plate[1] + 2000 <= landing.y <= plate[3] - 2000:
+        raise LayoutError(f"the z landing at y {landing.y} is not beside the capacitor's top plate")
+    canvas.box("topmetal1", plate[2] - 3600, landing.y - 950, landing.x + 1000, landing.y + 950)
+
+    # bottom plate: a tab at the top of the plate, moved down until clear of the column's tracks
+    clear = TRACK_WIDTHS["out"] // 2 + rules.WIRE_SPACE
+    y_tab = plate[3] - 1200
+    while any(abs(track.y - y_tab) < track.width // 2 + clear for track in tracks) or abs(landing.y - y_tab) < 2000:
+        y_tab -= 50
+        if y_tab < plate[1] + 600:
+            raise LayoutError("no height over the capacitor where its out tab can reach the spine")
+    canvas.box("metal5", plate[2] - 600, y_tab - 600, spine.centre + 600, y_tab + 600)
+    stack_down(canvas, spine.centre, y_tab)
+    return Track("out", y_tab, TRACK_WIDTHS["out"], spine.centre - max(overhang(), spine.width // 2))
 
 
 def height(block):

@@ -79,8 +79,11 @@ def route(canvas, tracks, spines, ports):
     for net in [net for net in spines if net in nets]:
         centre, width = spines[net].centre, spines[net].width
         low, high = reach[net]
-        if net in ports and high - low < 1200:
-            high = low + 1200
+        # a spine of one track still keeps the minimum area, and a port's spine room for its pin
+        need = -(-rules.METAL_MIN_AREA // width // 10) * 10
+        if net in ports:
+            need = max(need, 1200)
+        high = max(high, low + need)
         canvas.box("metal2", centre - width // 2, low, centre + width // 2, high)
         if net in ports:
             pin = (centre - width // 2 + 10, high - 1000, centre + width // 2 - 10, high - 200)
