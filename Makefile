@@ -5,7 +5,7 @@ BIN := $(VENV)/bin
 CELLS := dda
 DESIGNS := dda
 
-.PHONY: all install netlists layouts tables size cases check centroid test unit signoff clean
+.PHONY: all install netlists layouts tables size cases check centroid rules test unit signoff clean
 
 all: install tables
 	$(BIN)/ddasizer size dda --spec signoff/dda.limits.toml --load 0.5p --workers $(WORKERS) --out designs/dda.json
@@ -48,6 +48,10 @@ check: install tables
 centroid: layouts
 	$(foreach cell,$(CELLS),$(BIN)/ddasizer centroid $(cell) &&) true
 
+# the rules that signoff leaves out, on every layout: LU.b and the wide-line spaces by our own scripts, the kit's antenna deck
+rules: layouts
+	$(foreach cell,$(CELLS),$(BIN)/python -m ddasizer.drc.lu_b build/gds/$(cell).gds && $(BIN)/python -m ddasizer.drc.wide_space build/gds/$(cell).gds && $(BIN)/python -m ddasizer.drc.antenna build/gds/$(cell).gds &&) true
+
 # signoff compares the rebuilt netlists under build/cells with the committed ones
 signoff: install layouts
 	$(foreach cell,$(CELLS),$(BIN)/ddasizer netlist $(cell) --out build/cells/$(cell).spice &&) true
@@ -56,7 +60,7 @@ signoff: install layouts
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: unit check size cases centroid signoff
+test: unit check size cases centroid rules signoff
 
 clean:
 	rm -rf build
