@@ -155,7 +155,7 @@ def build(record):
     two = width(row_block(Row([chain(record, cell, [("m10", 2, False)])], "n", "vss")))
     most = max(1, 1 + (widest - one) // (two - one))
     sink = [row_block(Row([chain(record, cell, [("m10", count, False)])], "n", "vss")) for count in shares(ng["m10"], most)]
-    # the cascode's bias pair sits in its own well below, so that pb and vcas stay far from out
+    # the cascode's bias pair in its own well
     bias_pmos = welled(row_block(Row([chain(record, cell, [("m14", ng["m14"], True), ("m15", ng["m15"], False)])], "p", "vdd")))
 
     # second-stage PMOS with dummies, then the mirror in two rows (m7 m8 over m8 m7) in an N-well ring
@@ -197,6 +197,7 @@ def is_welled(block):
 
 
 def two_columns(lower, upper, ports, cc):
+    """Place the lower and upper blocks of each column about the channel, draw Cc, and route both columns."""
     columns = {side: Block() for side in ("left", "right")}
     nets = {}
     for side in columns:
@@ -244,9 +245,7 @@ def two_columns(lower, upper, ports, cc):
 
 
 def capacitor(whole, cc, right, bottom, spine, tracks):
-    """Cc over the left column's upper part, against its right edge; its bottom plate reaches the out spine
-    on Metal5 at a height that no other track of the column takes, and a TopMetal1 strap joins its top plate
-    to the landing beside the zero resistor. Returns the out track at the spine."""
+    """Cc over the upper rows of the left column, against its right edge; returns the out track at the spine."""
     params = {"w": f"{cc['w_um']:g}u", "l": f"{cc['l_um']:g}u"}
     box = kit.extent("cmim", params)
     x, y = right - box[2], bottom - box[1]

@@ -37,24 +37,28 @@ Both commands set up a fresh clone by themselves. They need Python 3.11 with `ve
 
 ## Layout
 
-The layout generator draws its own MOS finger rows, taps, guard rings and vias with klayout.db, from a rule table that cites the SG13G2 Layout Rules by section. Only the MIM capacitor (cmim) and the zero resistor (rppd) are the kit's PCells. The same record always gives the same GDS, byte for byte, because the GDS is written without time stamps.
+The layout generator draws its own MOS finger rows, taps, guard rings and vias with klayout.db. The rule values that it draws to are read from the kit's techparams by the rule names of the SG13G2 Layout Rules (Gat_c, pSD_c, Cnt_a, Cnt_b1, Cnt_c, Cnt_f, M1_c1, Mn_a, Mn_b, Mn_d, V1_a, V1_b, V1_c1, TV1_a, TV1_c), and a test finds each name, with the value that the generator reads, in the kit's DRC deck. The rule document itself is a PDF, which could not be read on this machine, so the names were checked against the deck's rule texts, which quote it by section. Only the MIM capacitor (cmim) and the zero resistor (rppd) are the kit's PCells. The same record always gives the same GDS, byte for byte, because the GDS is written without time stamps.
 
-Each row is one or more active areas of fingers. The diffusion strips are contacted on Metal1, and every gate net of a row has a Metal1 bar above or below the row, on the first level that is free. Every net of a row has one horizontal Metal3 track across it, and each strip and bar drops a Metal2 stub to the track of its net. The tracks are spread over the height of the active area where it has room, and keep at least 0.3 um apart. The router then joins the tracks of each net with a vertical Metal2 spine to the right of the rows, so Metal2 runs vertically and Metal3 horizontally everywhere outside the devices.
+Each row is one or more active areas of fingers. The diffusion strips are contacted on Metal1, and every gate net of a row has a Metal1 bar above or below the row, on the first level that is free. Every net of a row has one horizontal Metal3 track across it, and each strip and bar drops a Metal2 stub to the track of its net. The tracks are spread over the height of the active area where it has room, and keep at least 0.3 um apart. The router joins the tracks of each net with a vertical Metal2 spine to the right of its column, so Metal2 runs vertically and Metal3 horizontally everywhere outside the devices.
 
-| block, from the bottom | devices | drawn as |
-|---|---|---|
-| bias PMOS | m14 with m15 | one active area over a well tap, in its own N-well |
-| bias row | m12, m13 with m11, m16 | three active areas over a substrate tap, tracks in the order out, vss, nc, ibias, vcas, pb |
-| sink | m10 | rows of at most 11 fingers each (seven rows for its 73 fingers), over substrate taps |
-| tails | m5, m6 | rows of one two-finger unit of each (ten rows for 20 fingers each), in the orders m5 m6, m6 m5, m6 m5, m5 m6 repeated, a dummy finger at each row end |
-| input quad | m1 to m4 | four rows of two-finger units between two dummy rows, in a P+ ring tied to vss |
-| mirror | m7, m8 | two rows, m7 m8 over m8 m7, with two dummy fingers at each row end, in an N+ ring tied to vdd |
-| output row | m9 | one active area with two dummy fingers at each end, tracks in the order out, vdd, da |
-| compensation | cc, rz | cmim with a TopMetal1 strap from the top plate, rppd beside it |
+The cell has two columns. The left one holds the NMOS current sources and the bias, with its spines between the columns, and the right one holds the signal path, with its spines at the right edge. The tails stand beside the quad at the bottom, and the sink rows that fit below the top of the quad's ring stand above the tails. Above both columns runs a channel where each net of both columns (tp, tn, vss, vdd and out, from the bottom) crosses on Metal3 from its left spine to its right one. The upper parts start above the channel. The cascode row and the bias PMOS are placed, in that order, on whichever upper part is shorter at that point. Cc stands over the upper sink rows, against the right edge of the left column.
+
+| block | column | devices | drawn as |
+|---|---|---|---|
+| tails | left, bottom | m5, m6 | rows of two two-finger units of each device (five rows for 20 fingers each) in the orders m5 m6 m6 m5 and m6 m5 m5 m6, a dummy finger at each row end |
+| sink | left | m10 | rows as wide as the widest of the tails, bias and cascode rows (six rows for its 73 fingers), over substrate taps |
+| bias row | left, upper | m13 with m11 | one active area over a substrate tap |
+| cascode row | shorter upper part | m12, m16 | two active areas over a substrate tap, tracks in the order out, vss, nc, ibias, vcas |
+| bias PMOS | shorter upper part | m14 with m15 | one active area over a well tap, in its own N-well |
+| input quad | right, bottom | m1 to m4 | four rows of two-finger units between two dummy rows, in a P+ ring tied to vss |
+| zero resistor | right, upper | rz | rppd, with the landing of the top plate's strap beside it |
+| mirror | right, upper | m7, m8 | two rows, m7 m8 over m8 m7, with two dummy fingers at each row end, in an N+ ring tied to vdd |
+| output row | right, upper | m9 | one active area with two dummy fingers at each end, tracks in the order out, vdd, da |
+| compensation | over the left column | cc | cmim; the bottom plate (out) reaches the left out spine on a Metal5 tab at a height that no track of the column takes, and a TopMetal1 strap joins the top plate (z) to the landing beside rz |
 
 The mirror and the output row share one N-well and are centred in it. Rows 1 and 4 of the quad hold m1 and m2, and rows 2 and 3 hold m3 and m4. Row 4 is row 1 reversed and row 3 is row 2 reversed, so the four devices share one centroid. In each quad row the tracks run, from the bottom, the gate of the device whose drain is db, the gate of the device on da, da, the source and db, so that no input gate runs beside db. A dummy finger has its gate, source and drain on the source net of its row, so LVS drops it.
 
-The spines run from the left in the order vcas, pb, nc, ibias, tn, tp, vnn, vnp, vpn, vpp, vss, db, vdd, da, z, out. db lies between the two supplies, away from the inputs and from da, and pb and vcas are at the far end from out. The report DDA attempts gives the phase margin that each layout change gained after extraction.
+The spines of each column run from the left in the order vcas, pb, nc, ibias, tn, tp, vnn, vnp, vpn, vpp, vss, db, vdd, da, z, out, taking the nets of the column only. db lies between the two supplies, away from the inputs and from da, and pb and vcas are at the far end from out. The pins are on the right column's spines, but for ibias, which only the left column carries. A spine with one track still keeps the minimum Metal2 area. The report DDA attempts gives the area and the sign-off figures of each floorplan.
 
 | port | spine | direction |
 |---|---|---|
@@ -66,7 +70,23 @@ The spines run from the left in the order vcas, pb, nc, ibias, tn, tp, vnn, vnp,
 
 Every port has a pin shape (10/2) inside its spine and a text (10/25) on it.
 
-`ddasizer centroid dda` reads the GDS alone. It extracts the wiring from GatPoly to Metal3 with KLayout, names each net by the port text on its spine, and takes the area-weighted centroid of the gates (GatPoly over Activ) on vpp, vpn, vnp and vnn. It finds m7, m8, m5 and m6 by their wiring: the mirror gates are on db, m7 has a diffusion on db and m8 one on da, and the tail gates are on ibias beside a diffusion on tp (m5) or tn (m6). The pairs vpp and vpn, vnp and vnn, vpp and vnp, m7 and m8, and m5 and m6 must each lie within 50 nm of each other, and a missing or unreadable layout or a group without gates fails. On the layout of commit bd17b2e `ddasizer centroid dda` prints every pair 0.0 nm apart.
+`ddasizer centroid dda` reads the GDS alone. It extracts the wiring from GatPoly to Metal3 with KLayout, names each net by the port text on its spine, and takes the area-weighted centroid of the gates (GatPoly over Activ) on vpp, vpn, vnp and vnn. It finds m7, m8, m5 and m6 by their wiring: the mirror gates are on db, m7 has a diffusion on db and m8 one on da, and the tail gates are on ibias beside a diffusion on tp (m5) or tn (m6). The pairs vpp and vpn, vnp and vnn, vpp and vnp, m7 and m8, and m5 and m6 must each lie within 50 nm of each other, and a missing or unreadable layout or a group without gates fails. On the layout of commit 14283eb `ddasizer centroid dda` prints every pair 0.0 nm apart.
+
+### Rules that signoff does not check
+
+`signoff` runs the kit's DRC deck without its antenna rules, and the specification asks for the LU.b distance and the wide-line spaces to be measured by the project's own scripts as well. `make rules` runs the three checks below on every layout, and `make test` includes it. Each reads the GDS alone (its single top cell, or the one named with `--top`), prints one line for each rule with the worst figure and where it lies, and ends with exit code 0 when every rule holds, 1 on any violation and 2 when it can't decide (a missing or garbled GDS, no top cell or several, a missing kit or runner, an unread report or a crash).
+
+| command | rule |
+|---|---|
+| `python -m ddasizer.drc.lu_b GDS` | LU.b: every point of N+ active outside an N-well lies within 20 um of a substrate tie |
+| `python -m ddasizer.drc.wide_space GDS` | 0.22 um beside Metal1 wider than 0.3 um at any run; 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um; 0.6 um on Metal1 to Metal5 where width and run both pass 10 um; 5 um beside TopMetal2 wider than 5 um over a run above 50 um |
+| `python -m ddasizer.drc.antenna GDS` | the kit's antenna deck (`run_drc.py --antenna_only`), in `build/drc/antenna/NAME` |
+
+The LU.b script takes N+ active as Activ outside pSD and nSD.block, and a tie as Activ under pSD, both outside NWell and PWell.block, as the kit's deck derives them. It grows the ties until they cover every point of the N+ area, with a 1024-sided polygon at each convex corner of a tie, and bisects the growth down to 0.2 nm, so it gives the largest distance from any point of N+ to its nearest tie (the kit's deck only flags an N+ shape that no tie grown in 0.5 um steps reaches). N+ without any tie fails. The wide part of a metal line is what survives sizing down by half the width and up again, as in the kit's deck. Spaces are measured only from its drawn edges, and on Metal1, whose rule in the specification names no run, they are Euclidean, so a corner counts. A space exactly at its limit passes. The antenna script runs the kit's runner, reads the report database that it writes, and requires all 31 antenna rules of the deck to be in the report, so a run that skipped the deck is not taken as clean. It lists each violated rule with its count, the first place and the area ratio there.
+
+On the layout of commit 14283eb `make rules` printed a worst LU.b distance of 10.090 um at (83.310, 10.530), in the middle of the quad's ring, a least space of 0.300 um beside a wide line on Metal2 and on Metal3 with no wide part on Metal1 or TopMetal2, and no violation of the 31 antenna rules.
+
+The tests write small layouts with `tests/cases/lu_b_layouts.py`, `tests/cases/wide_space_layouts.py` and `tests/cases/antenna_layouts.py`: a case just inside and just outside each limit (19.99 um and 20.01 um to a tie, 0.219 um and 0.221 um on Metal1, runs of 0.99 um and 1.01 um), the wide line or the far tie on either side, and layouts whose figure was worked out from the drawn coordinates: an L-shaped N+ area whose corner (14, 4) lies sqrt(250) = 15.811 um from a tie at (-1, -1), a Metal2 space of 0.270 um beside a 0.6 um line, and a gate of 0.1 um2 with a Metal1 strap of 0.3 um2 and a 0.5 um Metal2 line, whose ratio is 199.5 at 39.3 um of line (passes) and 200.5 at 39.5 um (flagged, against the kit's limit of 200).
 
 The kit's PCell library prints a warning that the Python package psutil is missing each time a PCell is drawn. The warning has no effect on the layout.
 
@@ -161,32 +181,32 @@ The benches are plain ngspice decks in `benches/`, fed from `{vdd}` with every i
 
 The Tian probe is a zero-volt source between out and the fed-back input and a zero-ampere current source into that input. One ac run drives the source and one the current source, and the loop gain is -1/(1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2)). `tests/test_benches.py` compares the bench's phase margin with a second simulation at ff_cold, the follower through vnp driven on vpn (`tests/cases/follower.sp`): at the loop's crossover its gain must be 1/(2 sin(PM/2)) within 0.3 dB.
 
-The run `signoff run signoff/dda.toml` on the sized record of commit bd17b2e gave the figures below after extraction with wire resistance, with drc, lvs, pex and the three planted faults passing, and ended with SIGNOFF PASS (28 of 28 spec items). Offset is taken over 100 mismatch samples and CMRR over 30 at each corner. The ac figures are the least of the two loops. The rows at sf and fs, 1.08 V, -40 C and 125 C, the CMRR rows at VDD/2 - 50 mV and + 50 mV and the margin rows are the project's own.
+The run `signoff run signoff/dda.toml` on the sized record with the layout of commit 14283eb gave the figures below after extraction with wire resistance, with drc, lvs, pex and the three planted faults passing, and ended with SIGNOFF PASS (28 of 28 spec items). The head draws the same GDS byte for byte. Offset is taken over 100 mismatch samples and CMRR over 30 at each corner. The ac figures are the least of the two loops. The rows at sf and fs, 1.08 V, -40 C and 125 C, the CMRR rows at VDD/2 - 50 mV and + 50 mV and the margin rows are the project's own.
 
 | figure | worst value | at | limit | with its margin |
 |---|---|---|---|---|
-| gain_db | 55.2 dB | ss_hot | at least 50 | 53, met |
-| gbw_mhz | 52.0 MHz | ss_hot | at least 50 | 55, not met (stretch row) |
-| pm_deg | 62.7 deg | ff_cold | at least 55 | 60, met |
-| idd_ua | 284 uA | ff_hot | at most 300 | 270, not met (stretch row) |
-| vos_sigma_mv | 1.70 mV | ss_hot | at most 3 | 2.7, met |
-| cmrr_p_db | 59.7 dB | ss_cold | at least 55 | 58, met |
-| cmrr_n_db | 58.5 dB | ss_cold | at least 55 | 58, met |
-| cmrr_c_db | 58.5 dB | ss_cold | at least 55 | 58, met |
-| cmrr_d_db | 56.9 dB | ss_hot | at least 55 | 58, not met (stretch row) |
-| gain_db at sf and fs, 1.08 V | 55.1 dB | fs, 125 C | at least 50 | |
-| gbw_mhz at sf and fs, 1.08 V | 56.6 MHz | sf, 125 C | at least 50 | |
-| pm_deg at sf and fs, 1.08 V | 68.9 deg | sf, -40 C | at least 55 | |
-| vos_sigma_mv at sf and fs, 1.08 V | 1.71 mV | sf, 125 C | at most 3 | |
-| cmrr_d_db at sf and fs, 1.08 V | 57.4 dB | fs, 125 C | at least 55 (the least of the four modes) | |
-| cmrr_p_db at VDD/2 +- 50 mV | 58.4 dB | ss_cold, - 50 mV | at least 55 | |
-| cmrr_n_db at VDD/2 +- 50 mV | 57.0 dB | ss_cold, - 50 mV | at least 55 | |
-| cmrr_c_db at VDD/2 +- 50 mV | 57.2 dB | ss_cold, - 50 mV | at least 55 | |
-| cmrr_d_db at VDD/2 +- 50 mV | 55.9 dB | ss_hot, - 50 mV | at least 55 | |
-| vos_sys_mv | 2.32 mV | ss_hot | at most 2 (stretch, open) | |
-| area_um2 | 19893 um2 | | at most 5000 (stretch, open) | |
+| gain_db | 55.3 dB | ss_hot | at least 50 | 53, met |
+| gbw_mhz | 51.6 MHz | ss_hot | at least 50 | 55, not met (stretch row) |
+| pm_deg | 64.6 deg | ff_cold | at least 55 | 60, met |
+| idd_ua | 282 uA | ff_hot | at most 300 | 270, not met (stretch row) |
+| vos_sigma_mv | 1.80 mV | ss_hot | at most 3 | 2.7, met |
+| cmrr_p_db | 61.6 dB | ss_cold | at least 55 | 58, met |
+| cmrr_n_db | 59.6 dB | ss_cold | at least 55 | 58, met |
+| cmrr_c_db | 59.6 dB | ss_cold | at least 55 | 58, met |
+| cmrr_d_db | 56.3 dB | ss_hot | at least 55 | 58, not met (stretch row) |
+| gain_db at sf and fs, 1.08 V | 55.2 dB | fs, 125 C | at least 50 | |
+| gbw_mhz at sf and fs, 1.08 V | 56.3 MHz | sf, 125 C | at least 50 | |
+| pm_deg at sf and fs, 1.08 V | 70.6 deg | sf, -40 C | at least 55 | |
+| vos_sigma_mv at sf and fs, 1.08 V | 1.81 mV | sf, 125 C | at most 3 | |
+| cmrr_d_db at sf and fs, 1.08 V | 56.9 dB | fs, 125 C | at least 55 (the least of the four modes) | |
+| cmrr_p_db at VDD/2 +- 50 mV | 60.0 dB | ss_cold, - 50 mV | at least 55 | |
+| cmrr_n_db at VDD/2 +- 50 mV | 57.8 dB | ss_cold, - 50 mV | at least 55 | |
+| cmrr_c_db at VDD/2 +- 50 mV | 57.7 dB | ss_cold, - 50 mV | at least 55 | |
+| cmrr_d_db at VDD/2 +- 50 mV | 55.3 dB | ss_hot, - 50 mV | at least 55 | |
+| vos_sys_mv | 2.40 mV | ss_hot | at most 2 (stretch, open) | |
+| area_um2 | 10550 um2 | | at most 5000 (stretch, open) | |
 
-The margin rule asks each binding row to hold with 3 dB, 5 deg or 10 % at its worst corner after extraction. Six of the nine margin rows are met and gate CI. The other three (GBW, supply current and the d mode) are stretch rows of `signoff/dda.toml` and stand in `signoff/pending` with their best figures. The sizer stopped at its budget with the d mode 0.13 margins over its limit. The four CMRR rows at VDD/2 +- 50 mV are met by this record and gate CI, although the sizer does not hold them. Extraction cost this cell less phase margin than the sizer assumed: 67.4 deg on the schematic against 62.7 deg after extraction at ff_cold, where the previous cell lost 10.9 deg.
+The margin rule asks each binding row to hold with 3 dB, 5 deg or 10 % at its worst corner after extraction. Six of the nine margin rows are met and gate CI. The other three (GBW, supply current and the d mode) are stretch rows of `signoff/dda.toml` and stand in `signoff/pending` with their best figures. The sizer stopped at its budget with the d mode 0.13 margins over its limit. The four CMRR rows at VDD/2 +- 50 mV are met by this record and gate CI, although the sizer does not hold them, and the d mode holds its row by only 0.3 dB. Extraction cost this cell less phase margin than the sizer assumed: 67.4 deg on the schematic against 64.6 deg after extraction at ff_cold, where the cell of the first sized record lost 10.9 deg. The figures of the earlier one-column layout of the same record (commit bd17b2e) are in the report DDA attempts, section Floorplan.
 
 The CMRR rows rely on M9 running at a higher current density than the mirror (1.26 times in the sizer's terms), which cancels most of the systematic common-mode gain and costs the systematic offset. The sized cell differs from the record that was tuned on the benches (report DDA attempts): its inputs are 42.92/1.5 um against 48/2 um, its tails 98/6 um mirrored from a 28.59/6 um diode, its mirror 33.56/0.35 um, M9 126.49/0.35 um, and its sink 362.4/4 um in fingers of about 5 um, so the tables' finger width fits every device. In the model every saturated device keeps at least 50.0 mV over vdsat at every corner and skewed point, the least being the sink at ss_cold and its cascode at fs, 1.08 V and 125 C (50.8 mV).
 

@@ -182,3 +182,22 @@ The `_skew_low` rows are met as well, the least being the c mode with 57.0 dB at
 From commit f7cfdf1 `designs/dda.json` is written by `ddasizer size dda` from the specification, and the record tuned on the benches that this report follows is retired. The README, section Sizing, gives the sizer's runs, and the section Results the sign-off figures of its record.
 
 From commit bd17b2e the tables are read along VDS by a monotone cubic instead of straight lines, and the sizer wrote a new record from the same specification (inputs 42.92/1.5 um, M9 126.49/0.35 um, Cc 21.02 um a side). The README, section Results, gives its sign-off figures.
+
+## Floorplan
+
+The area row asks for at most 5000 um2. The record of commit bd17b2e was drawn in one column, the spines at its right, and the bias row (m12, m13 with m11 and m16 side by side, 74 um) set the width of the whole cell, so it measured 19893 um2. Three floorplans of the same record were drawn and signed off. Each row below is a run of `signoff run signoff/dda.toml` at the commit named, on the same record, and each ended with SIGNOFF PASS (28 of 28 spec items, drc, lvs, pex and the three faults). The area is signoff's, the bounding box of the cell.
+
+| layout | commit | area (um2) | PM at ff_cold (deg) | GBW at ss_hot (MHz) | CMRR d at ss_hot (dB) | CMRR d at VDD/2 - 50 mV (dB) |
+|---|---|---|---|---|---|---|
+| one column | bd17b2e | 19893 | 62.7 | 52.0 | 56.9 | 55.9 |
+| 1: one column, rows balanced | 3a9620f | 15026 | 63.3 | 51.7 | 57.8 | 56.8 |
+| 2: two columns | 360947f | 11752 | 64.5 | 51.7 | 57.1 | 56.1 |
+| 3: two columns, Cc over the sink | 14283eb | 10550 | 64.6 | 51.6 | 56.3 | 55.3 |
+
+1. The tails went to five rows of two units of each device (m5 m6 m6 m5, then m6 m5 m5 m6), the bias row was split into m13 with m11 and a row of m12 with m16, and the sink rows were made as wide as the widest of those rows (six rows instead of seven). The cell stayed one column, 76.6 um by 195.1 um, because the quad (21 um), the mirror and output (27 um) and the compensation (30.5 um) still stood alone in rows as wide as the tails.
+2. Two columns: the current sources on the left with their spines between the columns, the quad, mirror, output and compensation on the right with their spines at the edge, and the nets of both columns (tp, tn, vss, vdd, out) crossing on Metal3 in a channel above the tails and the quad. The sink rows that fit beside the quad stand above the tails, and the cascode row and the bias PMOS go to the shorter upper part. 113.8 um by 103.3 um.
+3. As 2, with Cc drawn over the upper sink rows instead of beside the zero resistor. Its bottom plate reaches the left out spine on a Metal5 tab and its top plate the landing beside rz on a TopMetal1 strap. 110.4 um by 95.6 um.
+
+The committed layout is attempt 3. It keeps every binding row, and the phase margin gained 1.9 deg over the one-column cell. The d mode of CMRR at VDD/2 - 50 mV kept 0.3 dB over its row against 1.1 dB in attempt 2, so attempt 2 is the choice if that row is to keep more room.
+
+The row can't be met by a floorplan of this record. The blocks themselves (the rows with their taps, bars and tracks, the quad in its ring, the mirror and output in their well) cover 6612 um2 in attempt 3 before any gap, channel or spine, and their gates alone 3244 um2: the sink, 362.4/4 um, has 1450 um2 and the tails, 98/6 um each, 1176 um2. The sizer holds no bound on area, and it fixes the sink's length at 4 um. Meeting 5000 um2 needs an area row in the sizer, which would trade the sink's and the tails' lengths against gain and the CMRR rows, so `stretch:dda:area_um2` stays in `signoff/pending` with 10550 um2.
