@@ -5,7 +5,7 @@ BIN := $(VENV)/bin
 CELLS := dda
 DESIGNS := dda
 
-.PHONY: all install netlists layouts tables size cases check centroid rules test unit signoff clean
+.PHONY: all install netlists layouts tables size cases check centroid rules test unit signoff datasheets clean
 
 all: install tables
 	$(BIN)/ddasizer size dda --spec signoff/dda.limits.toml --load 0.5p --workers $(WORKERS) --out designs/dda.json
@@ -60,7 +60,11 @@ signoff: install layouts
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: unit check size cases centroid rules signoff
+# the committed datasheets must show the figures of CI's own run
+datasheets: signoff
+	$(foreach design,$(DESIGNS),$(BIN)/ddasizer datasheet $(design) --check &&) true
+
+test: unit check size cases centroid rules signoff datasheets
 
 clean:
 	rm -rf build

@@ -32,6 +32,8 @@ let db_vnp = db(loop_vnp)
 let db_vpn = db(loop_vpn)
 let phase_vnp = 180/pi*cph(loop_vnp)
 let phase_vpn = 180/pi*cph(loop_vpn)
+* the loop through vnp for the datasheet's plot
+wrdata loop_vnp.txt db_vnp phase_vnp
 
 meas ac gain_vnp_db find db_vnp at=10
 meas ac unity_vnp_hz when db_vnp=0 fall=1

@@ -57,7 +57,18 @@ def main(argv=None):
     centroid_cell.add_argument("cell", choices=sorted(CELLS))
     centroid_cell.add_argument("--gds", help="layout to read (default build/gds/CELL.gds)")
 
+    datasheet = commands.add_parser("datasheet", help="write a cell's datasheet and plots from a whole signoff run")
+    datasheet.add_argument("cell", choices=sorted(CELLS))
+    datasheet.add_argument("--config", help="signoff configuration (default signoff/CELL.toml)")
+    datasheet.add_argument("--run", help="the run's folder (default build/signoff/CELL)")
+    datasheet.add_argument("--record", help="sizing record (default designs/CELL.json)")
+    datasheet.add_argument("--gds", help="the layout that the run judged (default build/gds/CELL.gds)")
+    datasheet.add_argument("--out", help="datasheet to write (default doc/datasheets/CELL.md)")
+    datasheet.add_argument("--check", action="store_true", help="write nothing; fail when a figure of the results table differs from the committed datasheet")
+
     arguments = parser.parse_args(argv)
+    if arguments.command == "datasheet":
+        return datasheet_command(arguments)
     if arguments.command == "tables":
         return tables_command(arguments)
     if arguments.command == "centroid":
@@ -82,6 +93,37 @@ def main(argv=None):
         print(f"ddasizer: {error}", file=sys.stderr)
         return 2
     print(f"ddasizer: wrote {out}")
+    return 0
+
+
+def datasheet_command(arguments):
+    from . import datasheet
+
+    cell = arguments.cell
+    sources = (
+        arguments.config or f"signoff/{cell}.toml",
+        arguments.run or f"build/signoff/{cell}",
+        arguments.record or f"designs/{cell}.json",
+        arguments.gds or f"build/gds/{cell}.gds",
+    )
+    out = arguments.out or f"doc/datasheets/{cell}.md"
+    try:
+        if arguments.check:
+            differences = datasheet.compare(cell, *sources, out)
+        else:
+            written = datasheet.write(cell, *sources, out)
+    except (datasheet.DatasheetError, files.OutputError, OSError, ValueError) as error:
+        print(f"ddasizer: datasheet: {error}", file=sys.stderr)
+        return 2
+    if arguments.check:
+        for old, new in differences:
+            print(f"ddasizer: datasheet: committed  {old}\n                     from the run {new}", file=sys.stderr)
+        if differences:
+            print(f"ddasizer: datasheet: {len(differences)} rows of {out} differ from the run; regenerate it with ddasizer datasheet {cell}", file=sys.stderr)
+            return 1
+        print(f"ddasizer: datasheet: every row of {out} matches the run")
+        return 0
+    print(f"ddasizer: wrote {written}")
     return 0
 
 
