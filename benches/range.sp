@@ -32,6 +32,9 @@ vsc fbc sc dc 0
 cfc fbc 0 1
 clc outc 0 {cload}
 
+* every op of the sweep starts from these, which spares ngspice its gmin stepping
+.nodeset v(outa)={vdd/2} v(fba)={vdd/2} v(outb)={vdd/2} v(fbc)={vdd/2}
+
 .control
 * from VDD/2 the common mode (or out) steps 40 mV at a time down, then up, until each circuit's gain has
 * fallen 6 dB; the edge lies between the last two steps; the vectors live in the constant plot
