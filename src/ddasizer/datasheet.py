@@ -113,6 +113,7 @@ def results_table(rows, values):
         if ("min" in row) == ("max" in row):
             raise DatasheetError(f"row {row['name']} needs exactly one of min and max for a datasheet")
         figures = summary(row, entries)
+        figures["unit"] = row.get("unit", "")
         found[row["name"]] = figures
         limit = f"at least {number(row['min'])}" if "min" in row else f"at most {number(row['max'])}"
         unit = row.get("unit", "")
@@ -282,7 +283,7 @@ def render(cell, config, run, record, gds, folder, draw=True):
             elif name == "idd_ua":
                 ours.append(f"{number(found[name]['worst'] * 1.32e-3)} mW at 1.32 V")
             else:
-                ours.append(f"{number(found[name]['worst'])} ({name})")
+                ours.append(f"{number(found[name]['worst'])} {found[name]['unit']} ({name})")
         lines.append(f"| {label} | {paper} | {', '.join(ours)} |")
     return "\n".join(lines) + "\n"
 

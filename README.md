@@ -10,6 +10,7 @@ amr-dda-sizer sizes analog blocks for the IHP SG13G2 process with its 1.2 V core
 | `ddasizer tables` | ngspice, the kit's MOS models and passives | `build/gmid/DEVICE_CORNER.npz`, `build/gmid/passives_CORNER.json` |
 | `ddasizer check dda` | `designs/dda.json`, `cells/dda.spice`, the tables | `build/check/dda.json` (`--out` for another) |
 | `ddasizer centroid dda` | `build/gds/dda.gds` | nothing (prints the gate centroids of the matched pairs) |
+| `ddasizer datasheet dda` | `build/signoff/dda/report.json` and `spec/values.csv` of a whole `signoff run`, `designs/dda.json`, `build/gds/dda.gds` | `doc/datasheets/dda.md` with `dda_bode.png`, `dda_offset.png` and `dda_layout.png` beside it (`--check` writes nothing and compares) |
 
 A record that is missing, unreadable or garbled, names an unknown device or kit, gives a name that is not a string, lacks a field, or holds a size that is not positive or lies outside the kit's range for its device (below) stops either command with exit code 2 and a message that names the file and the field. Nothing is written then, and a layout is refused before any drawing.
 
@@ -178,8 +179,30 @@ The benches are plain ngspice decks in `benches/`, fed from `{vdd}` with every i
 | op | unity-gain follower through vnp | idd_ua, with the bias current |
 | offset | unity-gain follower through vnp | vos_mv, vos_abs_mv |
 | cmrr | open loop, closed at DC, one ac source on each input; the parameter dcm moves the common mode off VDD/2 | cmrr_p_db, cmrr_n_db, cmrr_c_db, cmrr_d_db |
+| tran | two unity-gain followers, a 0.4 V step about VDD/2 on vnn with the loop through vnp, and on vpp with the loop through vpn | slew_rise_vus, slew_fall_vus from 20 % to 80 % of each edge, once for each follower |
+| range | open loop, closed at DC: the first pair at a common mode cm with out at VDD/2, the second pair at cm with out held at VDD/2 by a source in the loop, and every input at VDD/2 with out moved to cm; cm steps 40 mV at a time from VDD/2 down and then up until each circuit's gain, read at 10 Hz, has fallen 6 dB | cmir_low_v, cmir_high_v for each pair and swing_low_v, swing_high_v, each where the gain has fallen 6 dB from its value at VDD/2, interpolated between the last two steps |
+| inverter | the paper's inverter (vpp and vnn at VDD/2, the input on vpn, the loop through vnp), and the same with the loop through vpn and the input on vnp; input swept 2 mV at a time over VDD/2 +- 0.3 V | gain_err_pct from the slope at VDD/2, dyn_range_mv, the largest amplitude within which every input keeps the error, less its value at VDD/2, under 1 % of its amplitude |
+| shifter | the paper's shifter (input on vnn, loop through vnp, 100 mV across the first pair about VDD/2), and the same with the input on vpp, the loop through vpn and the shift across the second pair | shift_err_mv, the error of the shift with the input at VDD/2, offset included |
+| rout | the two followers of ac, a 1 A ac current into out at 100 kHz | rout_ohm |
+| psrr | the two followers of ac, 1 V ac on VDD at 1 kHz; vref and the bias current carry no ripple | psrr_db, the output ripple below the supply's, which is the ripple referred to the input at a gain of one |
+| noise | the two followers of tran, the input on vnn and on vpp | noise_nv, the input-referred density at 1 MHz |
+
+Every bench that holds two circuits prints each row's figure once for each, so the row judges both loops and both pairs. A range edge that the sweep does not reach is printed as the end of the sweep (0 V or the supply), and a dynamic range that holds over the whole sweep as 300 mV, so the figure is never better than what was measured.
 
 The Tian probe is a zero-volt source between out and the fed-back input and a zero-ampere current source into that input. One ac run drives the source and one the current source, and the loop gain is -1/(1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2)). `tests/test_benches.py` compares the bench's phase margin with a second simulation at ff_cold, the follower through vnp driven on vpn (`tests/cases/follower.sp`): at the loop's crossover its gain must be 1/(2 sin(PM/2)) within 0.3 dB.
+
+`tests/test_benches.py` also compares each new kind of figure at tt on the schematic with a hand figure worked from the device values that ngspice prints at the operating point. On the sized record these were:
+
+| figure | bench | hand | test bound |
+|---|---|---|---|
+| slew_rise_vus | 46.7 V/us | tail current over Cc, 34.9 uA / 0.666 pF = 52.4 V/us | 0.7 to 1.3 times |
+| slew_fall_vus | 42.4 V/us | the lesser of the above and the sink current over Cc plus the load | 0.7 to 1.3 times |
+| rout_ohm | 36.8 Ohm | 1 / (gds9 + the cascoded sink's conductance) over the DC loop gain, 34.2 kOhm / 832 = 41 Ohm | 0.7 to 1.4 times |
+| noise_nv | 18.3 nV/rtHz at 10 MHz, 23.2 at 1 MHz | 4kT (2/3) (sum of 1/gm of the four inputs + (gm7 + gm8) / gm_in^2), 14.6 nV/rtHz; the 1 MHz figure must exceed it | 0.8 to 1.6 times |
+| gain_err_pct | 0.089 % | 100 / (1 + A0), 0.12 % | 0.6 to 1.6 times |
+| cmir and swing edges | 0.193 V, 0.981 V (first pair), 0.248 V, 0.915 V (out) | the gain gm1 / (gds1 + gds4 + gds8) times gm9 / (gds9 + the sink's conductance) at each edge, 6.0 dB below its value at VDD/2 | 6 dB +- 1.5 dB |
+
+The headroom relations of the architecture do not place the 6 dB edges: the tail leaves saturation at VGS1 + vdsat5 = 0.43 V, but the first stage's gain hardly depends on its current in weak inversion, so the gain falls 6 dB only at 0.19 V; and the output moves 0.14 V inside VDD - vdsat9 before ro9 has fallen by half. The edges are therefore checked by the gain that the device values give there. The inverter's slope also carries the d-mode rejection of the two pairs, which is why it lies below 1 / (1 + A0).
 
 The run `signoff run signoff/dda.toml` on the sized record with the layout of commit 14283eb gave the figures below after extraction with wire resistance, with drc, lvs, pex and the three planted faults passing, and ended with SIGNOFF PASS (28 of 28 spec items). The head draws the same GDS byte for byte. Offset is taken over 100 mismatch samples and CMRR over 30 at each corner. The ac figures are the least of the two loops. The rows at sf and fs, 1.08 V, -40 C and 125 C, the CMRR rows at VDD/2 - 50 mV and + 50 mV and the margin rows are the project's own.
 
@@ -206,11 +229,36 @@ The run `signoff run signoff/dda.toml` on the sized record with the layout of co
 | vos_sys_mv | 2.40 mV | ss_hot | at most 2 (stretch, open) | |
 | area_um2 | 10550 um2 | | at most 5000 (stretch, open) | |
 
+The stretch rows of the new benches were measured by the run `signoff run signoff/dda.toml` at commit a89223e (SIGNOFF PASS, every figure above unchanged in its first three digits), which wrote `doc/datasheets/dda.md`:
+
+| figure | worst value | at | limit | state |
+|---|---|---|---|---|
+| slew_rise_vus | 47.1 V/us | ss_hot | at least 25 | met |
+| slew_fall_vus | 31.0 V/us | ss_cold | at least 25 | met |
+| cmir_low_v | 0.295 V | ss_cold | at most 0.5 | met |
+| cmir_high_v | 0.807 V | ss_hot | at least 1.0 | open |
+| swing_low_v | 0.347 V | ff_hot | at most 0.15 | open |
+| swing_high_v | 0.799 V | ss_hot | at least 1.05 | open |
+| dyn_range_mv | 28 mV | ss_cold | at least 200 | open |
+| inv_gain_err_pct | 0.119 % | ss_hot | at most 1 | met |
+| shift_err_mv | 5.37 mV | ss_cold | at most 3 | open |
+| rout_ohm | 56.6 Ohm | ss_hot | at most 200 | met |
+| psrr_db | 49.4 dB | ss_hot | at least 50 | open |
+| noise_nv | 31.7 nV/rtHz | ss_hot | at most 40 | met |
+
+The open rows stand in `signoff/pending` with these figures. The common-mode range, the inverter's dynamic range and the shifter's error are the weaknesses of the first stage that the plan's rival first stage takes up; the swing is lost to the output stage's own output resistance well inside its saturation limits.
+
 The margin rule asks each binding row to hold with 3 dB, 5 deg or 10 % at its worst corner after extraction. Six of the nine margin rows are met and gate CI. The other three (GBW, supply current and the d mode) are stretch rows of `signoff/dda.toml` and stand in `signoff/pending` with their best figures. The sizer stopped at its budget with the d mode 0.13 margins over its limit. The four CMRR rows at VDD/2 +- 50 mV are met by this record and gate CI, although the sizer does not hold them, and the d mode holds its row by only 0.3 dB. Extraction cost this cell less phase margin than the sizer assumed: 67.4 deg on the schematic against 64.6 deg after extraction at ff_cold, where the cell of the first sized record lost 10.9 deg. The figures of the earlier one-column layout of the same record (commit bd17b2e) are in the report DDA attempts, section Floorplan.
 
 The CMRR rows rely on M9 running at a higher current density than the mirror (1.26 times in the sizer's terms), which cancels most of the systematic common-mode gain and costs the systematic offset. The sized cell differs from the record that was tuned on the benches (report DDA attempts): its inputs are 42.92/1.5 um against 48/2 um, its tails 98/6 um mirrored from a 28.59/6 um diode, its mirror 33.56/0.35 um, M9 126.49/0.35 um, and its sink 362.4/4 um in fingers of about 5 um, so the tables' finger width fits every device. In the model every saturated device keeps at least 50.0 mV over vdsat at every corner and skewed point, the least being the sink at ss_cold and its cascode at fs, 1.08 V and 125 C (50.8 mV).
 
 The sizer's first record (commit f7cfdf1, straight lines along VDS) passed the same run with 23 spec items, when the rows at VDD/2 +- 50 mV and the p-mode margin row were still stretch rows: GBW 51.9 MHz, 287 uA, CMRR p 57.0 dB and d 55.8 dB at ss_cold, and d 53.9 dB at VDD/2 - 50 mV.
+
+## Datasheet
+
+`ddasizer datasheet dda` writes `doc/datasheets/dda.md` from a whole run of `signoff run signoff/dda.toml` that ended with SIGNOFF PASS. It takes every row of the specification and of the configuration, binding and stretch, with its limit, its worst value and where, its margin and the spread of its values over corners and samples, from `spec/values.csv`, and the verdict from `report.json`. It adds the ports, the sizes of the record, the loop gain and phase of the follower through vnp at every corner (written by the ac bench into `loop_vnp.txt` in each run's folder), the histogram of the offset samples at the corner of the worst offset sigma, a picture of the GDS, and a table against the figures of the reference paper. The datasheet names the commit and the sha256 of the layout and schematic that the run judged, and a layout whose sha256 differs from the run's is refused. A missing or garbled `values.csv` or `report.json`, a run that did not pass, or a row without a figure stops the command with exit code 2, and nothing is written. The datasheet and its plots are generated files and say so.
+
+`make test` runs `ddasizer datasheet dda --check` after CI's own sign-off run. It renders the results table from that run and fails when any row differs from the committed datasheet; the plots are not compared.
 
 ## Sign-off
 

@@ -201,3 +201,16 @@ The area row asks for at most 5000 um2. The record of commit bd17b2e was drawn i
 The committed layout is attempt 3. It keeps every binding row, and the phase margin gained 1.9 deg over the one-column cell. The d mode of CMRR at VDD/2 - 50 mV kept 0.3 dB over its row against 1.1 dB in attempt 2, so attempt 2 is the choice if that row is to keep more room.
 
 The row can't be met by a floorplan of this record. The blocks themselves (the rows with their taps, bars and tracks, the quad in its ring, the mirror and output in their well) cover 6612 um2 in attempt 3 before any gap, channel or spine, and their gates alone 3244 um2: the sink, 362.4/4 um, has 1450 um2 and the tails, 98/6 um each, 1176 um2. The sizer holds no bound on area, and it fixes the sink's length at 4 um. Meeting 5000 um2 needs an area row in the sizer, which would trade the sink's and the tails' lengths against gain and the CMRR rows, so `stretch:dda:area_um2` stays in `signoff/pending` with 10550 um2.
+
+## Systematic offset
+
+The stretch row vos_sys_mv asks for at most 2 mV. The committed record runs M9 at 1.26 times the current density of the mirror, which cancels most of the systematic common-mode gain of the c mode and leaves the first-stage output below the diode node, so its offset is 2.51 mV at ss_hot on the schematic and 2.40 mV after extraction. M9's width sets that ratio alone, so three records with a wider M9 (26 fingers each) were written beside the committed one and run on the schematic at the 7 corners with `signoff sim CONFIG offset --schematic --samples 0` and `signoff sim CONFIG cmrr --schematic` (30 samples), each CONFIG a copy of `signoff/dda.toml` whose schematic is that record's netlist, at commit e60c0a0.
+
+| M9 (um) | density over the mirror's | vos_sys at ss_hot (mV) | c mode without mismatch, ss_cold (dB) | n, c, d over 30 samples (dB) | result |
+|---|---|---|---|---|---|
+| 126.49 (committed) | 1.26 | 2.51 | 61.2 | 58.6, 59.3, 55.4 | the offset row misses |
+| 159.38 | 1.00 | 0.45 | 54.5 | not run | the c mode misses its binding row of 55 dB without mismatch |
+| 141.05 | 1.13 | 1.52 | 57.3 | 57.4, 56.0, 56.7 | the n and c margin rows (58 dB) miss |
+| 135.07 | 1.18 | 1.91 | 59.2 | 57.8, 57.2, 56.1 | the n and c margin rows miss |
+
+Gain, GBW and phase margin hardly moved (55.6 dB to 56.1 dB at ss_hot, 51.1 MHz to 51.5 MHz, 67.4 deg to 67.5 deg at ff_cold). The offset row and the margin rows of the n and c modes can't both be met by M9's density, because each 0.1 of the ratio that takes about 0.8 mV off the offset costs about 2 dB of the c mode at ss_cold. The record stays as it is, and `stretch:dda:vos_sys_mv` stays in `signoff/pending` with 2.40 mV. The offset would need the first-stage gain raised instead (a longer mirror costs phase margin), or a first stage whose common-mode cancellation does not pass through the offset.
