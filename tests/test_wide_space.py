@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from cases import wide_space_layouts as layouts
-from ddasizer.drc import wide_space
+from ddasizer.drc import GDS_HEADER, wide_space
 
 FAMILY_RULES = {"metal1": ("Metal1", 0.22), "metal2": ("Metal2", 0.24), "plate": ("Metal5", 0.6), "topmetal2": ("TopMetal2", 5.0)}
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/klayout/tech"
@@ -199,7 +199,7 @@ def test_garbled_layout_fails(tmp_path, capsys):
     assert "not a GDS stream" in capsys.readouterr().err
 
     truncated = tmp_path / "truncated.gds"
-    truncated.write_bytes(wide_space.GDS_HEADER + bytes.fromhex("0258") + bytes.fromhex("5be07d13c4f9260a") * 32)
+    truncated.write_bytes(GDS_HEADER + bytes.fromhex("0258") + bytes.fromhex("5be07d13c4f9260a") * 32)
     assert wide_space.main([str(truncated)]) == 2
     assert "unreadable layout" in capsys.readouterr().err
 

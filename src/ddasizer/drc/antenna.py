@@ -9,12 +9,12 @@ import traceback
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
 import klayout.rdb as rdb
+
+from . import read as read_layout
 
 RUNNER = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
 RUNS = "build/drc/antenna"
-GDS_HEADER = b"\x00\x06\x00\x02"
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 RULES = (
@@ -67,24 +67,9 @@ def top_cell(path, top=None):
         raise AntennaError(f"{path}: no such layout")
     if not path.name.lower().endswith(".gds"):
         raise AntennaError(f"{path}: the kit's runner takes a .gds file")
-    with open(path, "rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise AntennaError(f"{path}: not a GDS stream")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise AntennaError(f"{path}: unreadable layout ({error})") from None
-
-    if top is not None:
-        if layout.cell(top) is None:
-            raise AntennaError(f"{path}: no cell named {top}")
-        return top
-    cells = layout.top_cells()
-    if len(cells) != 1:
-        names = ", ".join(cell.name for cell in cells)
-        raise AntennaError(f"{path}: {len(cells)} top cells ({names}), where one was expected; pick one with --top")
-    return cells[0].name
+    # the cell lives only as long as its layout
+    layout, cell = read_layout(path, top, AntennaError)
+    return cell.name
 
 
 def run(path, folder, top):

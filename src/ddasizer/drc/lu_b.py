@@ -2,10 +2,11 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 import numpy as np
+
+from . import read as read_layout
 
 LIMIT_UM = 20.0
 ACTIV = (1, 0)
@@ -13,7 +14,6 @@ NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
-GDS_HEADER = b"\x00\x06\x00\x02"
 SIDES = 1024
 RESOLUTION_UM = 0.0002
 
@@ -36,28 +36,7 @@ class Worst:
 
 
 def read(path, top=None):
-    path = Path(path)
-    if not path.is_file():
-        raise LatchupError(f"{path}: no such layout")
-    with open(path, "rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise LatchupError(f"{path}: not a GDS stream")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LatchupError(f"{path}: unreadable layout ({error})") from None
-
-    if top is not None:
-        cell = layout.cell(top)
-        if cell is None:
-            raise LatchupError(f"{path}: no cell named {top}")
-        return layout, cell
-    cells = layout.top_cells()
-    if len(cells) != 1:
-        names = ", ".join(cell.name for cell in cells)
-        raise LatchupError(f"{path}: {len(cells)} top cells ({names}), where one was expected; pick one with --top")
-    return layout, cells[0]
+    return read_layout(path, top, LatchupError)
 
 
 def derive(layout, cell):

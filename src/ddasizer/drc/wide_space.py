@@ -2,11 +2,11 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
-GDS_HEADER = b"\x00\x06\x00\x02"
+from . import read as read_layout
+
 SEARCH_UM = 1.0
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
 
@@ -47,28 +47,7 @@ class Space:
 
 
 def read(path, top=None):
-    path = Path(path)
-    if not path.is_file():
-        raise WideSpaceError(f"{path}: no such layout")
-    with open(path, "rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise WideSpaceError(f"{path}: not a GDS stream")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise WideSpaceError(f"{path}: unreadable layout ({error})") from None
-
-    if top is not None:
-        cell = layout.cell(top)
-        if cell is None:
-            raise WideSpaceError(f"{path}: no cell named {top}")
-        return layout, cell
-    cells = layout.top_cells()
-    if len(cells) != 1:
-        names = ", ".join(sorted(cell.name for cell in cells))
-        raise WideSpaceError(f"{path}: {len(cells)} top cells ({names}), where one was expected; pick one with --top")
-    return layout, cells[0]
+    return read_layout(path, top, WideSpaceError)
 
 
 def units(value_um, dbu):
