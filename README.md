@@ -191,7 +191,7 @@ Every bench that holds two circuits prints each row's figure once for each, so t
 
 The Tian probe is a zero-volt source between out and the fed-back input and a zero-ampere current source into that input. One ac run drives the source and one the current source, and the loop gain is -1/(1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2)). `tests/test_benches.py` compares the bench's phase margin with a second simulation at ff_cold, the follower through vnp driven on vpn (`tests/cases/follower.sp`): at the loop's crossover its gain must be 1/(2 sin(PM/2)) within 0.3 dB.
 
-`tests/test_benches.py` also compares each new kind of figure at tt on the schematic with a hand figure worked from the device values that ngspice prints at the operating point. On the sized record these were:
+`tests/test_benches.py` also compares each new kind of figure at tt on the schematic with a hand figure worked from the device values that ngspice prints at the operating point. The bench figures below were printed by `signoff sim signoff/dda.toml BENCH --corner tt --schematic` at commit a89223e, the 10 MHz noise and the device values by the tests' own runs:
 
 | figure | bench | hand | test bound |
 |---|---|---|---|
@@ -200,7 +200,7 @@ The Tian probe is a zero-volt source between out and the fed-back input and a ze
 | rout_ohm | 36.8 Ohm | 1 / (gds9 + the cascoded sink's conductance) over the DC loop gain, 34.2 kOhm / 832 = 41 Ohm | 0.7 to 1.4 times |
 | noise_nv | 18.3 nV/rtHz at 10 MHz, 23.2 at 1 MHz | 4kT (2/3) (sum of 1/gm of the four inputs + (gm7 + gm8) / gm_in^2), 14.6 nV/rtHz; the 1 MHz figure must exceed it | 0.8 to 1.6 times |
 | gain_err_pct | 0.089 % | 100 / (1 + A0), 0.12 % | 0.6 to 1.6 times |
-| cmir and swing edges | 0.193 V, 0.981 V (first pair), 0.248 V, 0.915 V (out) | the gain gm1 / (gds1 + gds4 + gds8) times gm9 / (gds9 + the sink's conductance) at each edge, 6.0 dB below its value at VDD/2 | 6 dB +- 1.5 dB |
+| cmir and swing edges | 0.194 V, 0.978 V (first pair), 0.247 V, 0.915 V (out) | the gain gm1 / (gds1 + gds4 + gds8) times gm9 / (gds9 + the sink's conductance) at each edge, 6.0 dB below its value at VDD/2 | 6 dB +- 1.5 dB |
 
 The headroom relations of the architecture do not place the 6 dB edges: the tail leaves saturation at VGS1 + vdsat5 = 0.43 V, but the first stage's gain hardly depends on its current in weak inversion, so the gain falls 6 dB only at 0.19 V; and the output moves 0.14 V inside VDD - vdsat9 before ro9 has fallen by half. The edges are therefore checked by the gain that the device values give there. The inverter's slope also carries the d-mode rejection of the two pairs, which is why it lies below 1 / (1 + A0).
 
