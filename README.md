@@ -282,10 +282,10 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 
 | folder | contents |
 |---|---|
-| `src/ddasizer/` | record loader with the kit's size limits, specification reader, cell topologies, netlist writer, layout generator and router, gm/ID and passive tables, operating point, model, sizer, prediction check, output writer, command line |
+| `src/ddasizer/` | record loader with the kit's size limits, specification reader, cell topologies, netlist writer, layout generator and router, gm/ID and passive tables, operating point, model, sizer, prediction check, datasheet writer, output writer, command line; `drc/` holds the LU.b, wide-line space and antenna checks |
 | `designs/` | sizing records |
 | `cells/` | netlists written from the records |
 | `benches/` | ngspice testbenches |
 | `signoff/` | configurations, specification, pending list |
 | `tests/` | unit tests, with inputs written here in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review and reports |
+| `doc/` | design review, reports, and the generated datasheets in `doc/datasheets/` |

@@ -204,7 +204,7 @@ The row can't be met by a floorplan of this record. The blocks themselves (the r
 
 ## Systematic offset
 
-The stretch row vos_sys_mv asks for at most 2 mV. The committed record runs M9 at 1.26 times the current density of the mirror, which cancels most of the systematic common-mode gain of the c mode and leaves the first-stage output below the diode node, so its offset is 2.51 mV at ss_hot on the schematic and 2.40 mV after extraction. M9's width sets that ratio alone, so three records with a wider M9 (26 fingers each) were written beside the committed one and run on the schematic at the 7 corners with `signoff sim CONFIG offset --schematic --samples 0` and `signoff sim CONFIG cmrr --schematic` (30 samples), each CONFIG a copy of `signoff/dda.toml` whose schematic is that record's netlist, at commit e60c0a0.
+The stretch row vos_sys_mv asks for at most 2 mV. The committed record runs M9 at 1.26 times the current density of the mirror, which cancels most of the systematic common-mode gain of the c mode and leaves the first-stage output below the diode node, so its offset is 2.51 mV at ss_hot on the schematic and 2.40 mV after extraction. M9's width sets that ratio alone, so three records with a wider M9 (26 fingers each) were written beside the committed one and run on the schematic at the 7 corners with `signoff sim CONFIG offset --schematic --samples 0` and `signoff sim CONFIG cmrr --schematic` (30 samples), each CONFIG a copy of `signoff/dda.toml` whose schematic is that record's netlist, at commit 13409ef.
 
 | M9 (um) | density over the mirror's | vos_sys at ss_hot (mV) | c mode without mismatch, ss_cold (dB) | n, c, d over 30 samples (dB) | result |
 |---|---|---|---|---|---|
