@@ -118,8 +118,22 @@ def test_unwritable_check_folder_stops_before_any_run(tmp_path, capsys, monkeypa
     out.write_text("old\n")
     refusing(monkeypatch, out.parent)
     assert main(["check", "dda", "--out", str(out)]) == 2
-    assert f"{out.parent}: can't be written (Permission denied)" in capsys.readouterr().err
+    assert f"{out}: can't be written (Permission denied)" in capsys.readouterr().err
     assert out.read_text() == "old\n"
+
+
+def test_check_out_that_is_a_folder_stops_before_any_run(tmp_path, capsys, monkeypatch):
+    from ddasizer import check
+
+    def ran(*args, **kwargs):
+        raise AssertionError("the check ran")
+
+    monkeypatch.setattr(check, "run", ran)
+    out = tmp_path / "dda.json"
+    out.mkdir()
+    assert main(["check", "dda", "--out", str(out)]) == 2
+    assert f"{out}: is a folder" in capsys.readouterr().err
+    assert not list(out.iterdir())
 
 
 def test_unwritable_tables_folder_stops_before_any_sweep(tmp_path, capsys, monkeypatch):

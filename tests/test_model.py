@@ -36,13 +36,10 @@ def test_second_pole_by_hand():
     assert pole / (2 * math.pi) == pytest.approx(130.5e6, rel=0.002)
 
 
-def test_single_pole_stage_crosses_at_gm_over_cc():
-    # with far second poles and Rz = 1/gm9 the crossing is gm1 / (2 pi Cc), with about 90 deg of margin
-    stage = model.Stage(gm1=300e-6, cdg1=0.0, g1=20e-6, c1=1e-15, gm7=1.0, gdb=1.0, cdb=1e-18, gm9=0.1, cdg9=0.0, g2=20e-6, c2=1e-15, cgd9=0.0, cc=0.5e-12, rz=10.0)
-    unity, margin = model.unity_crossing(stage)
-    assert unity == pytest.approx(300e-6 / (2 * math.pi * 0.5e-12), rel=0.02)
-    assert margin == pytest.approx(90, abs=3)
-    assert 20 * math.log10(model.dc_gain(stage)) == pytest.approx(20 * math.log10(300e-6 / 20e-6 * 0.1 / 20e-6), abs=0.01)
+def test_dc_gain_by_hand():
+    # the diode node's conductance equals gm7, so both input halves reach da: 300 uS / 20 uS x 0.1 S / 20 uS = 75000
+    stage = model.Stage(gm1=300e-6, g1=20e-6, gm7=1.0, gdb=1.0, gm9=0.1, g2=20e-6)
+    assert model.dc_gain(stage) == pytest.approx(75000)
 
 
 def test_first_stage_gain_never_above_its_bound():
@@ -50,7 +47,7 @@ def test_first_stage_gain_never_above_its_bound():
     nmos, pmos = (Table(f"tests/cases/gmid/{model_name}_tt.npz") for model_name in ("sg13_lv_nmos", "sg13_lv_pmos"))
     gm1, gds1 = (48 * nmos.look(name, 2, 0.273, 0.356, 0.327) for name in ("gm", "gds"))
     gm7, gds8 = 15 * pmos.look("gm", 0.5, 0.501, 0.501), 15 * pmos.look("gds", 0.5, 0.501, 0.518)
-    stage = model.Stage(gm1=gm1, cdg1=0.0, g1=2 * gds1 + gds8, c1=0.3e-12, gm7=gm7, gdb=gm7, cdb=0.2e-12, gm9=2e-3, cdg9=0.0, g2=3e-5, c2=0.6e-12, cgd9=4e-14, cc=0.55e-12, rz=2.6e3)
+    stage = model.Stage(gm1=gm1, g1=2 * gds1 + gds8, gm7=gm7, gdb=gm7, gm9=2e-3, g2=3e-5)
     first = model.dc_gain(stage) / (stage.gm9 / stage.g2)
     assert first <= gm1 / (2 * gds1)
     assert 20 <= 20 * math.log10(first) <= 24

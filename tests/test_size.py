@@ -207,8 +207,50 @@ def test_bias_comes_from_the_benches_and_must_agree(tmp_path):
         (tmp_path / f"{bench}.sp").write_text(Path(f"benches/{bench}.sp").read_text())
     cmrr = tmp_path / "cmrr.sp"
     cmrr.write_text(cmrr.read_text().replace("ibias=10u", "ibias=12u"))
-    with pytest.raises(size.SizingError, match="different bias currents"):
+    with pytest.raises(size.InputError, match="different bias currents"):
         size.bench_bias(tmp_path)
     cmrr.write_text(cmrr.read_text().replace(".param ibias=12u cload=0.5p", ".param cload=0.5p"))
-    with pytest.raises(size.SizingError, match="no .param ibias"):
+    with pytest.raises(size.InputError, match="no .param ibias"):
         size.bench_bias(tmp_path)
+
+
+def no_sizing(monkeypatch):
+    def sized(*args, **kwargs):
+        raise AssertionError("the sizing ran")
+
+    monkeypatch.setattr(size, "run", sized)
+
+
+@pytest.mark.parametrize("under", [False, True])
+def test_out_that_is_a_folder_or_under_a_file_stops_before_any_pass(tmp_path, capsys, monkeypatch, under):
+    no_sizing(monkeypatch)
+    if under:
+        (tmp_path / "file").write_text("kept\n")
+        out, words = tmp_path / "file" / "dda.json", "can't be written"
+    else:
+        (tmp_path / "dda.json").mkdir()
+        out, words = tmp_path / "dda.json", "is a folder"
+    empty = tmp_path / "gmid"
+    empty.mkdir()
+    code = main(["size", "dda", "--load", "0.5p", "--out", str(out), "--tables", str(empty), "--runs", str(tmp_path / "runs")])
+    assert code == 2
+    assert f"ddasizer: size: {out}: {words}" in capsys.readouterr().err
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["dda.json" if not under else "file", "gmid"]
+
+
+def test_empty_tables_folder_ends_with_exit_2(tmp_path, capsys):
+    empty = tmp_path / "gmid"
+    empty.mkdir()
+    out = tmp_path / "dda.json"
+    code = main(["size", "dda", "--load", "0.5p", "--out", str(out), "--tables", str(empty), "--runs", str(tmp_path / "runs")])
+    assert code == 2
+    assert f"ddasizer: size: {empty}/sg13_lv_nmos_tt.npz: no such table; run ddasizer tables" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_missing_bench_ends_with_exit_2(tmp_path, capsys):
+    out = tmp_path / "dda.json"
+    code = main(["size", "dda", "--load", "0.5p", "--out", str(out), "--benches", str(tmp_path / "none"), "--runs", str(tmp_path / "runs")])
+    assert code == 2
+    assert f"ddasizer: size: {tmp_path / 'none'}/ac.sp: no such bench" in capsys.readouterr().err
+    assert not out.exists()

@@ -1,5 +1,8 @@
+import io
 import json
+import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -107,6 +110,40 @@ def test_one_process_per_device_length_and_body_bias(tmp_path):
     assert len(tables.plan(tt())) == 2 * 13 * 5
     assert len(calls) == len(set(calls)) == 130
     assert sorted(path.name for path in written) == ["sg13_lv_nmos_tt.npz", "sg13_lv_pmos_tt.npz"]
+
+
+class Terminal(io.StringIO):
+    def isatty(self):
+        return True
+
+
+def ones(job, folder):
+    return np.ones((len(job.vds), job.vgs_points, len(tables.QUANTITIES)))
+
+
+def test_progress_on_a_terminal_is_redrawn_in_place(tmp_path):
+    stream = Terminal()
+    tables.build(tt(), out_dir=tmp_path, runs_dir=tmp_path / "runs", runner=ones, progress=stream)
+    assert stream.getvalue() == "".join(f"\rtables: {count}/130 sweeps" for count in range(1, 131)) + "\n"
+
+
+def test_progress_in_a_log_is_a_line_at_each_tenth_with_the_time(tmp_path, monkeypatch):
+    clock = iter(range(100, 200))
+    monkeypatch.setattr(tables, "time", SimpleNamespace(perf_counter=lambda: 1.5 * next(clock)))
+    stream = io.StringIO()
+    tables.build(tt(), out_dir=tmp_path, runs_dir=tmp_path / "runs", runner=ones, progress=stream)
+    assert "\r" not in stream.getvalue()
+    lines = stream.getvalue().splitlines()
+    found = [re.fullmatch(r"tables: (\d+)/130 sweeps, (\d+\.\d) s", line) for line in lines]
+    assert all(found)
+    assert [int(match[1]) for match in found] == [13 * tenth for tenth in range(1, 11)]
+    assert [match[2] for match in found] == [f"{1.5 * tenth:.1f}" for tenth in range(1, 11)]
+
+
+def test_progress_of_fewer_sweeps_than_tenths(tmp_path):
+    stream = io.StringIO()
+    tables.build(tt(), out_dir=tmp_path, runs_dir=tmp_path / "runs", runner=ones, lengths=(2,), vsb=(0,), progress=stream)
+    assert [line.split(",")[0] for line in stream.getvalue().splitlines()] == ["tables: 1/2 sweeps", "tables: 2/2 sweeps"]
 
 
 def test_failed_sweep_leaves_no_table(tmp_path):

@@ -140,6 +140,14 @@ def write_cell(arguments, record, record_path):
         raise Refused(f"{record_path}: {error}") from None
 
 
+def try_output(path):
+    """Fail now, before a long run, when path is a folder or no file can be written where it lies."""
+    path = Path(path)
+    if path.is_dir():
+        raise files.OutputError(f"{path}: is a folder, where a file was asked for")
+    files.writable(path.parent, named=path)
+
+
 def axis(option, text, low, high):
     """The sorted values of a comma-separated option, each finite, within low to high and named once."""
     try:
@@ -192,13 +200,13 @@ def size_command(arguments):
             raise Refused(f"--workers: {arguments.workers} is not a count of processes (at least 1)")
         wanted = spec.load(arguments.spec or f"signoff/{arguments.cell}.limits.toml")
         load = spec.load_farads(arguments.load)
-        files.writable(out.parent)
+        try_output(out)
         files.writable(arguments.runs)
         command = f"ddasizer size {arguments.cell} --spec {wanted.path} --load {arguments.load}"
         sized, _ = size.run(wanted, load, table_dir=arguments.tables, benches=arguments.benches, runs_dir=arguments.runs, workers=arguments.workers, stream=sys.stdout, command=command)
         record.check(sized, out)
         files.write_text(out, record.dumps(sized))
-    except (Refused, spec.SpecError, files.OutputError, record.RecordError) as error:
+    except (Refused, spec.SpecError, files.OutputError, record.RecordError, size.InputError) as error:
         print(f"ddasizer: size: {error}", file=sys.stderr)
         return 2
     except size.Unmet as unmet:
@@ -242,7 +250,7 @@ def check_command(arguments, record):
     netlist = arguments.netlist or f"cells/{arguments.cell}.spice"
     out = Path(arguments.out or f"build/check/{arguments.cell}.json")
     try:
-        files.writable(out.parent)
+        try_output(out)
         known = check.listed(arguments.listed) if arguments.listed else {}
         rows = check.run(record, netlist, table_dir=arguments.tables, benches=arguments.benches)
         failed = check.verdicts(rows, known)

@@ -34,9 +34,9 @@ def write_text(path, text):
     return write(path, lambda temporary: Path(temporary).write_text(text))
 
 
-def writable(folder):
-    """Fail now, before a long run, when no file can be written in folder."""
-    os.unlink(scratch(Path(folder), ".probe.", "", folder))
+def writable(folder, named=None):
+    """Fail now, before a long run, when no file can be written in folder; the error names named, or else folder."""
+    os.unlink(scratch(Path(folder), ".probe.", "", named or folder))
 
 
 def scratch(folder, prefix, suffix, named):

@@ -12,7 +12,7 @@ from .check import LOOPS, PELGROM, TOLERANCE
 from .model import follower, follower_figures, offset_sigma
 from .model.loop import common_mode
 from .slices import Slice
-from .tables import LENGTHS, OutsideGrid, Table
+from .tables import LENGTHS, OutsideGrid, Table, TableError
 from .topology import CELLS
 
 CELL = CELLS["dda"]
@@ -79,6 +79,10 @@ class SizingError(Exception):
     pass
 
 
+class InputError(Exception):
+    """A table, a table of passives or a bench that is missing or garbled."""
+
+
 class Unmet(Exception):
     """The specification can't be met; each line names a row and its best figure."""
 
@@ -104,9 +108,12 @@ class Context:
 def context(spec, load, ibias, table_dir):
     points = list(spec.corners) + sim.stress_points(spec.corners)
     tables, passive = {}, {}
-    for point in points:
-        tables[point.name] = {model: Table(Path(table_dir) / f"{model}_{point.name}.npz") for model in PELGROM}
-        passive[point.name] = passives.load(table_dir, point.name)
+    try:
+        for point in points:
+            tables[point.name] = {model: Table(Path(table_dir) / f"{model}_{point.name}.npz") for model in PELGROM}
+            passive[point.name] = passives.load(table_dir, point.name)
+    except (TableError, passives.PassiveError) as error:
+        raise InputError(error) from None
     return Context(spec, load, ibias, points, tables, passive)
 
 
@@ -712,11 +719,14 @@ def bench_bias(benches):
     """The bias current that the benches feed into ibias, from their own .param line."""
     values = set()
     for bench in BENCHES:
-        text = sim.read_bench(Path(benches) / f"{bench}.sp")
+        try:
+            text = sim.read_bench(Path(benches) / f"{bench}.sp")
+        except sim.SimulationError as error:
+            raise InputError(str(error)) from None
         found = sim.parameters(text).get("ibias")
         if found is None:
-            raise SizingError(f"{Path(benches) / bench}.sp: no .param ibias")
+            raise InputError(f"{Path(benches) / bench}.sp: no .param ibias")
         values.add(sim.value(found))
     if len(values) != 1:
-        raise SizingError(f"{benches}: the benches feed different bias currents")
+        raise InputError(f"{benches}: the benches feed different bias currents")
     return values.pop()

@@ -1,5 +1,6 @@
 import bisect
 import sys
+import time
 import zipfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -122,13 +123,12 @@ def build(corners, out_dir="build/gmid", runs_dir="build/gmid/runs", workers=2, 
         folder = Path(runs_dir) / f"{job.device}_{job.corner.name}_l{job.length:g}_vsb{job.vsb:g}"
         return job, runner(job, folder)
 
+    shown = Progress(progress, len(jobs)) if progress else None
     with ThreadPoolExecutor(max_workers=workers) as pool:
         for count, (job, values) in enumerate(pool.map(work, jobs), start=1):
             results[job] = values
-            if progress:
-                print(f"\rtables: {count}/{len(jobs)} sweeps", end="", file=progress, flush=True)
-    if progress:
-        print(file=progress)
+            if shown:
+                shown.step(count)
 
     written = []
     for device in devices:
@@ -137,6 +137,26 @@ def build(corners, out_dir="build/gmid", runs_dir="build/gmid/runs", workers=2, 
             arrays = {name: cube[..., index] / (WIDTH_UM if name in PER_WIDTH else 1.0) for index, name in enumerate(QUANTITIES)}
             written.append(save(paths[device, corner], arrays, lengths, vsb, corner))
     return written
+
+
+class Progress:
+    """Count of finished sweeps, redrawn in place on a terminal; elsewhere a line with the elapsed time at each tenth of the sweeps."""
+
+    def __init__(self, stream, total):
+        self.stream = stream
+        self.total = total
+        self.terminal = getattr(stream, "isatty", lambda: False)()
+        self.started = time.perf_counter()
+        self.tenths = 0
+
+    def step(self, count):
+        if self.terminal:
+            print(f"\rtables: {count}/{self.total} sweeps", end="\n" if count == self.total else "", file=self.stream, flush=True)
+            return
+        tenths = 10 * count // self.total
+        if tenths > self.tenths:
+            self.tenths = tenths
+            print(f"tables: {count}/{self.total} sweeps, {time.perf_counter() - self.started:.1f} s", file=self.stream, flush=True)
 
 
 def keep_fuller(path, lengths, vsb):

@@ -1,4 +1,4 @@
-from .amplifier import Stage, cmrr_systematic, dc_gain, offset_sigma, response, second_pole, unity_crossing
+from .amplifier import Stage, cmrr_systematic, dc_gain, offset_sigma, second_pole
 from .loop import follower, follower_figures
 from .network import Network, loop_figures, mos, tian_loop_gain
 from .paper import (
@@ -28,10 +28,8 @@ __all__ = [
     "offset_sigma",
     "pair_current",
     "pair_gm",
-    "response",
     "saturation_current",
     "second_pole",
     "tian_loop_gain",
     "triode_current",
-    "unity_crossing",
 ]

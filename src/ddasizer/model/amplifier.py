@@ -1,63 +1,21 @@
 import math
 from dataclasses import dataclass
 
-from .network import crossing
-
 
 @dataclass
 class Stage:
     """Small-signal elements of the DDA at one operating point, in SI units."""
 
     gm1: float
-    cdg1: float
     g1: float
-    c1: float
     gm7: float
     gdb: float
-    cdb: float
     gm9: float
-    cdg9: float
     g2: float
-    c2: float
-    cgd9: float
-    cc: float
-    rz: float
-
-
-def response(stage, frequency):
-    """Open-loop gain out / (vpp - vpn) at one frequency.
-
-    Each input device takes half the signal current. Its drain charge follows
-    the gate too, which the drain-gate transcapacitance cdg1 turns into a
-    right-half-plane zero near 2.5 times the input devices' fT. The vpn side
-    reaches the first-stage node through the mirror, whose diode node gives
-    the doublet.
-    """
-    s = 2j * math.pi * frequency
-    drive = (stage.gm1 - s * stage.cdg1) / 2
-    mirrored = drive * stage.gm7 / (stage.gdb + s * stage.cdb)
-    branch = 1 / (stage.rz + 1 / (s * stage.cc)) if frequency > 0 else 0.0
-    couple = s * stage.cgd9
-
-    # nodal equations of the first-stage node (a) and the output (o)
-    a11 = stage.g1 + s * stage.c1 + branch + couple
-    a12 = -branch - couple
-    a21 = stage.gm9 - s * stage.cdg9 - branch - couple
-    a22 = stage.g2 + s * stage.c2 + branch + couple
-    current = -(drive + mirrored)
-    determinant = a11 * a22 - a12 * a21
-    v_first = current * a22 / determinant
-    return -a21 * v_first / a22
 
 
 def dc_gain(stage):
     return (stage.gm1 / 2) * (1 + stage.gm7 / stage.gdb) / stage.g1 * stage.gm9 / stage.g2
-
-
-def unity_crossing(stage, high=1e11):
-    """Unity-gain frequency and phase margin from the full response."""
-    frequency, phase = crossing(lambda f: response(stage, f), stop=high)
-    return frequency, 180 + phase
 
 
 def cmrr_systematic(mode, a1, gm7, r_tail, eta, imbalance=0.0):

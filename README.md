@@ -25,7 +25,7 @@ A record that is missing, unreadable or garbled, names an unknown device or kit,
 
 `tests/test_record.py` compares this table with the kit's PCell parameters under `$PDK_ROOT`.
 
-Every file that the tool writes (netlist, GDS, tables, check results) is written through a temporary file beside it, renamed into place and left readable by all (mode 0644), so a failed write keeps the old file and leaves no temporary behind. An output path that is a folder, lies under a file or can't be written stops the command with exit code 2 and the path; `check` and `tables` try their output folders before any simulation. A layout without the kit (`PDK_ROOT` unset, or no ihp-sg13g2 under it) stops with exit code 2 and a message that names `PDK_ROOT`.
+Every file that the tool writes (netlist, GDS, tables, check results) is written through a temporary file beside it, renamed into place and left readable by all (mode 0644), so a failed write keeps the old file and leaves no temporary behind. An output path that is a folder, lies under a file or can't be written stops the command with exit code 2 and a message that names the path. `size` and `check` try their output file, and `tables` its folder, before any simulation. A layout without the kit (`PDK_ROOT` unset, or no ihp-sg13g2 under it) stops with exit code 2 and a message that names `PDK_ROOT`.
 
 ## Use
 
@@ -93,7 +93,7 @@ The kit's PCell library prints a warning that the Python package psutil is missi
 
 ## Tables and model
 
-`ddasizer tables` sweeps sg13_lv_nmos and sg13_lv_pmos (W = 5 um, one finger) at every corner of the specification and at the four skewed points (sf and fs at the lowest supply of the corners, at its coldest and hottest temperature). One ngspice process with one thread runs the VGS sweep at each VDS for one device, corner, L and VSB, in its own folder under `build/gmid/runs`, and `--workers` processes run at a time (two by default, every core in `make`). One more run at each point measures a cap_cmim of two sizes and an rppd of two lengths, and `build/gmid/passives_CORNER.json` keeps the MIM capacitance per um2 and per um of edge, the rppd sheet and end resistance, and the rppd body capacitance per um of length and in its heads. Each table holds id, gm, gds, gmb, cgg, cgs, cgd, cdd, cdg, vth and vdsat, the currents and capacitances per um of width. The kit's cgd and cdd are intrinsic only, so the gate-drain overlap is added to cgd and the overlap and drain junction to cdd. Lookups interpolate linearly in 1/L, VSB and VGS. Along VDS they follow a monotone cubic (pchip) through the grid's drain voltages, whose slopes at the grid points are worked out once for each table. Past the knee gds falls steeply with VDS, and a straight line between two drain voltages got the difference of gds between two input devices 18 mV apart about 5 % wrong, which was enough to move a CMRR near a null by 4 dB (below). A point outside the grid raises `OutsideGrid`. A sweep that fails or comes back short stops the build, and no table is written then. A file that is not an npz archive, or one without every axis and quantity, is refused as not a table.
+`ddasizer tables` sweeps sg13_lv_nmos and sg13_lv_pmos (W = 5 um, one finger) at every corner of the specification and at the four skewed points (sf and fs at the lowest supply of the corners, at its coldest and hottest temperature). One ngspice process with one thread runs the VGS sweep at each VDS for one device, corner, L and VSB, in its own folder under `build/gmid/runs`, and `--workers` processes run at a time (two by default, every core in `make`). The count of finished sweeps is printed on stderr. On a terminal it is redrawn in place, and elsewhere (a CI log, for example) a line with the count and the elapsed seconds is printed at each tenth of the sweeps. One more run at each point measures a cap_cmim of two sizes and an rppd of two lengths, and `build/gmid/passives_CORNER.json` keeps the MIM capacitance per um2 and per um of edge, the rppd sheet and end resistance, and the rppd body capacitance per um of length and in its heads. Each table holds id, gm, gds, gmb, cgg, cgs, cgd, cdd, cdg, vth and vdsat, the currents and capacitances per um of width. The kit's cgd and cdd are intrinsic only, so the gate-drain overlap is added to cgd and the overlap and drain junction to cdd. Lookups interpolate linearly in 1/L, VSB and VGS. Along VDS they follow a monotone cubic (pchip) through the grid's drain voltages, whose slopes at the grid points are worked out once for each table. Past the knee gds falls steeply with VDS, and a straight line between two drain voltages got the difference of gds between two input devices 18 mV apart about 5 % wrong, which was enough to move a CMRR near a null by 4 dB (below). A point outside the grid raises `OutsideGrid`. A sweep that fails or comes back short stops the build, and no table is written then. A file that is not an npz archive, or one without every axis and quantity, is refused as not a table.
 
 `--lengths` and `--vsb` cut the sweep to fewer points. Each value must be a number within the kit's gate lengths (0.13 um to 10 um) or within 0 V to 1.32 V, the highest supply that the tables sweep, and named once; `--workers` must be at least 1. A bad option stops the command with exit code 2 before any sweep. A sweep never replaces a table that holds a length or a bias that the sweep lacks: the command stops with exit code 2 and names the table, and `--out` writes the cut elsewhere, or `--force` replaces it.
 
@@ -132,7 +132,7 @@ The check runs on the schematic netlist, so the wiring is not in the model.
 
 ## Sizing
 
-`ddasizer size dda --spec signoff/dda.limits.toml --load 0.5p` reads the corners and every row with a min or max from the specification, the load from `--load`, and the bias current from the `.param ibias` line of the benches. It holds each binding row at every corner, and the same rows at sf and fs at the lowest supply of the corners and at both of their temperature extremes (the skewed points). Stretch rows are not sized. A row on a figure that the sizer does not know, or a binding row on one that it does not predict, a missing or garbled file, a kit other than ihp-sg13g2, and a missing, negative or absurd load stop it with exit code 2 and a message that names the file and the field.
+`ddasizer size dda --spec signoff/dda.limits.toml --load 0.5p` reads the corners and every row with a min or max from the specification, the load from `--load`, and the bias current from the `.param ibias` line of the benches. It holds each binding row at every corner, and the same rows at sf and fs at the lowest supply of the corners and at both of their temperature extremes (the skewed points). Stretch rows are not sized. A row on a figure that the sizer does not know, or a binding row on one that it does not predict, a missing or garbled specification, bench, gm/ID table or table of passives, a kit other than ihp-sg13g2, and a missing, negative or absurd load stop it with exit code 2 and a message that names the file and the field.
 
 The sizer works in three passes.
 
