@@ -16,6 +16,10 @@ vtp fbp outp dc 0 ac 0
 itp 0 fbp dc 0 ac 0
 clp outp 0 {cload}
 
+* the followers' outputs sit at their references, so starting ngspice there spares it the gmin stepping
+.nodeset v(outn)={vdd/2} v(outp)={vdd/2}
+.option reltol=1e-5
+
 .control
 * voltage injection, then current injection
 alter @vtn[acmag] = 1

@@ -16,43 +16,39 @@ lfb out fb 1e6
 cfb fb nsrc 1
 cl out 0 {cload}
 
+* the follower's output sits at its reference, so starting ngspice there spares it the gmin stepping
+.nodeset v(out)={vdd/2+dcm}
+.option reltol=1e-5
+
 .control
 * differential gain of the p port, the reference of every mode
 alter @vpp[acmag] = 0.5
 alter @vpn[acmag] = 0.5
 alter @vpn[acphase] = 180
 ac lin 1 10 10
-let adiff = vm(out)
-set adiff = "$&adiff"
+let adiff = mag(v(out))
 
-* p: common step on vpp and vpn
+* common step on vpp and vpn
 alter @vpn[acphase] = 0
 alter @vpp[acmag] = 1
 alter @vpn[acmag] = 1
 ac lin 1 10 10
-let cmrr_p_db = 20*log10($adiff/vm(out))
-print cmrr_p_db
+let step_p = v(out)
 
-* c: common step on all four inputs
+* common step on vnp and vnn
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
 alter @vnp[acmag] = 1
 alter @vnn[acmag] = 1
 ac lin 1 10 10
-let cmrr_c_db = 20*log10($adiff/vm(out))
-print cmrr_c_db
+let step_n = v(out)
 
-* d: the n port steps against the p port
-alter @vnp[acphase] = 180
-alter @vnn[acphase] = 180
-ac lin 1 10 10
-let cmrr_d_db = 20*log10($adiff/vm(out))
-print cmrr_d_db
-
-* n: common step on vnp and vnn
-alter @vpp[acmag] = 0
-alter @vpn[acmag] = 0
-ac lin 1 10 10
-let cmrr_n_db = 20*log10($adiff/vm(out))
-print cmrr_n_db
-
+* every analysis holds the same operating point, so the c mode (all four inputs) is the sum
+* of the two steps and the d mode (the n port against the p port) their difference
+let cmrr_p_db = 20*log10(ac1.adiff/mag(ac2.step_p))
+let cmrr_n_db = 20*log10(ac1.adiff/mag(step_n))
+let cmrr_c_db = 20*log10(ac1.adiff/mag(ac2.step_p + step_n))
+let cmrr_d_db = 20*log10(ac1.adiff/mag(ac2.step_p - step_n))
+print cmrr_p_db cmrr_c_db cmrr_d_db cmrr_n_db
 .endc
 .end

@@ -13,6 +13,10 @@ ibb vdd ibiasb dc {ibias}
 xb vref outb in vref outb ibiasb vdd 0 dda
 clb outb 0 {cload}
 
+* with vin at zero each output sits at vref, so starting ngspice there spares it the gmin stepping
+.nodeset v(outa)={vdd/2} v(outb)={vdd/2}
+.option reltol=1e-5
+
 .control
 * 2 mV steps over VDD/2 +- 0.3 V
 let step = 0.002

@@ -14,6 +14,10 @@ ibb vdd ibiasb dc {ibias}
 xb inb outb vref vref outb ibiasb vdd 0 dda
 clb outb 0 {cload}
 
+* the followers' outputs sit at their references, so starting ngspice there spares it the gmin stepping
+.nodeset v(outa)={vdd/2} v(outb)={vdd/2}
+.option reltol=1e-5
+
 .control
 noise v(outa) vina lin 1 1meg 1meg
 noise v(outb) vinb lin 1 1meg 1meg

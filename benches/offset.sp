@@ -6,6 +6,10 @@ ib vdd ibias dc {ibias}
 xdut vref vref out vref out ibias vdd 0 dda
 cl out 0 {cload}
 
+* the follower's output sits at its reference, so starting ngspice there spares it the gmin stepping
+.nodeset v(out)={vdd/2}
+.option reltol=1e-5
+
 .control
 op
 let vos_mv = 1e3*(v(out) - v(vref))

@@ -13,6 +13,10 @@ ibb vdd ibiasb dc {ibias}
 xb vref outb vref vref outb ibiasb vdd 0 dda
 clb outb 0 {cload}
 
+* the followers' outputs sit at their references, so starting ngspice there spares it the gmin stepping
+.nodeset v(outa)={vdd/2} v(outb)={vdd/2}
+.option reltol=1e-5
+
 .control
 ac lin 1 1k 1k
 let psrr_vnp_db = -vdb(outa)

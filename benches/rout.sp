@@ -14,6 +14,10 @@ xb vref outb vref vref outb ibiasb vdd 0 dda
 clb outb 0 {cload}
 ib 0 outb dc 0 ac 1
 
+* the followers' outputs sit at their references, so starting ngspice there spares it the gmin stepping
+.nodeset v(outa)={vdd/2} v(outb)={vdd/2}
+.option reltol=1e-5
+
 .control
 ac lin 1 100k 100k
 let rout_vnp_ohm = vm(outa)

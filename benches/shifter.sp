@@ -15,6 +15,10 @@ ibb vdd ibiasb dc {ibias}
 xb vref outb low high outb ibiasb vdd 0 dda
 clb outb 0 {cload}
 
+* each output sits one shift above vref, so starting ngspice there spares it the gmin stepping
+.nodeset v(outa)={vdd/2+shift} v(outb)={vdd/2+shift}
+.option reltol=1e-5
+
 .control
 op
 let shift_a_mv = 1e3*(v(outa) - v(vref))

@@ -15,6 +15,9 @@ ibb vdd ibiasb dc {ibias}
 xb step outb vref vref outb ibiasb vdd 0 dda
 clb outb 0 {cload}
 
+* each output starts at the low level of the step, so starting ngspice there spares it the gmin stepping
+.nodeset v(outa)={vdd/2-0.2} v(outb)={vdd/2-0.2}
+
 .control
 tran 1n 0.8u
 * 20 % to 80 % of the step on each edge

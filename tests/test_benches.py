@@ -65,7 +65,7 @@ def test_deck_starts_with_a_title_and_reads_vdd():
 
 
 def test_dropped_print_is_found():
-    text = Path("benches/cmrr.sp").read_text().replace("print cmrr_d_db\n", "")
+    text = Path("benches/cmrr.sp").read_text().replace(" cmrr_d_db cmrr_n_db\n", " cmrr_n_db\n")
     assert missing(text, ["cmrr_d_db", "cmrr_c_db"]) == ["cmrr_d_db"]
     assert missing("", ["gain_db"]) == ["gain_db"]
 
@@ -94,6 +94,32 @@ def test_cmrr_common_mode_follows_dcm(tmp_path):
         deck = text if dcm is None else text.replace("\n.end\n", f"\n.param dcm={dcm}\n.end\n")
         log = sim.run(deck, tmp_path / str(dcm))
         assert sim.figures(log, ["vcm_v"])["vcm_v"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_cmrr_sum_and_difference_of_the_port_steps_match_the_steps_driven_together(tmp_path):
+    # the bench takes the c and d modes from the p and n steps of one operating point; here all four
+    # inputs are stepped together and then with the n port in opposition, as one analysis each
+    from ddasizer import sim
+
+    tt = next(corner for corner in sim.corners() if corner.name == "tt")
+    together = [
+        "alter @vpp[acmag] = 1",
+        "alter @vpn[acmag] = 1",
+        "ac lin 1 10 10",
+        "let together_c_db = 20*log10(ac1.adiff/mag(v(out)))",
+        "print together_c_db",
+        "alter @vnp[acphase] = 180",
+        "alter @vnn[acphase] = 180",
+        "ac lin 1 10 10",
+        "let together_d_db = 20*log10(ac1.adiff/mag(v(out)))",
+        "print together_d_db",
+    ]
+    log = sim.run(sim.bench_deck("benches/cmrr.sp", tt, "cells/dda.spice", together), tmp_path)
+    found = sim.figures(log, ["cmrr_c_db", "cmrr_d_db", "together_c_db", "together_d_db"])
+    assert found["cmrr_c_db"] == pytest.approx(found["together_c_db"], abs=0.01)
+    assert found["cmrr_d_db"] == pytest.approx(found["together_d_db"], abs=0.01)
+    # the two modes differ by far more than the tolerance, so a swapped sum and difference is seen
+    assert abs(found["cmrr_c_db"] - found["cmrr_d_db"]) > 0.1
 
 
 # the hand figures below are worked at tt on the schematic from the device values that ngspice prints at the operating point
