@@ -250,7 +250,7 @@ def test_garbled_cmrr_bench_fails(tmp_path, text, message):
 def test_cmrr_bench_without_a_mode_stops_the_check(tmp_path, capsys):
     for name in ("op.sp", "ac.sp", "offset.sp"):
         (tmp_path / name).write_text(Path("benches", name).read_text())
-    (tmp_path / "cmrr.sp").write_text(CMRR.replace("print cmrr_d_db", ""))
+    (tmp_path / "cmrr.sp").write_text(CMRR.replace(" cmrr_d_db cmrr_n_db\n", " cmrr_n_db\n"))
     assert main(["check", "dda", "--benches", str(tmp_path), "--tables", "tests/cases/gmid", "--out", str(tmp_path / "dda.json")]) == 1
     assert "no value for cmrr_d_db" in capsys.readouterr().err
 

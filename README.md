@@ -163,11 +163,11 @@ The sizer was also run on points of our own in `tests/cases/`.
 
 | specification | load | result |
 |---|---|---|
-| `dda_1pf.limits.toml`: the rows of the specification with GBW at least 30 MHz | 1 pF (`--load 1p`, and `params = {cload = "1p"}` at every corner for signoff) | sized, least margin 0.49 (cmrr_d_db); `make cases` sizes it again and compares it with `tests/cases/dda_1pf.json` |
+| `dda_1pf.limits.toml`: the rows of the specification with GBW at least 30 MHz | 1 pF (`--load 1p`) | exit code 3 after both mismatch passes: cmrr_d_db 54.79 dB at ss_hot, derated, against 55 (a listed miss, `tests/cases/dda_1pf.misses`); `make cases` sizes it again and fails unless it ends with exactly that line |
 | `dda_low.limits.toml`: supply current at most 130 uA, GBW at least 25 MHz, the other rows as the specification's | 0.5 pF | exit code 3 after both mismatch passes: cmrr_p_db 51.98 dB and cmrr_c_db 51.76 dB at ss_hot, cmrr_d_db 49.87 dB at ss_cold, each derated (a miss, listed here; with straight lines along VDS it missed only cmrr_d_db, with 53.58 dB) |
 | `dda_fast.limits.toml`: 500 MHz at 300 uA | 0.5 pF | exit code 3 after the model passes, with seven rows that the model misses past its tolerance (GBW 334.6 MHz at tt); `tests/test_size.py` runs an equal point and checks that an existing record is left untouched |
 
-`signoff run tests/cases/dda_1pf.toml --only spec` at commit bd17b2e judged the sized 1 pF point on the schematic at the 7 corners, with 100 offset and 30 CMRR samples: every row was met (least figures gain 56.6 dB, GBW 33.7 MHz and CMRR d 56.5 dB at ss_hot, PM 69.2 deg at ff_cold, 263 uA at ff_hot, offset sigma 1.74 mV at ss_hot). That run ends with SIGNOFF FAIL, because the point has no layout and signoff then fails every row as unbuilt, so CI holds the point through the sizer's own verification instead. Before the lookup along VDS changed, the same check of the low-power point with its CMRR rows at 50 dB, run once outside CI, met every row with CMRR d 52.7 dB at ss_cold as its least figure; it was not run again.
+The 1 pF point was met up to commit e5935c1 with a least margin of 0.49 on the d mode, and `signoff run tests/cases/dda_1pf.toml --only spec` at commit bd17b2e held that record on the schematic at the 7 corners (least figures gain 56.6 dB, GBW 33.7 MHz and CMRR d 56.5 dB at ss_hot, PM 69.2 deg at ff_cold, 263 uA at ff_hot, offset sigma 1.74 mV at ss_hot). With the benches' node sets and tighter tolerance (commit bd7c403) round 2 ended with a least margin of 0.65 on the supply current, where it had ended with 0.61 on the phase margin, the search after the first mismatch pass took another path, and the point now misses its d mode by 0.21 dB. Its search after that pass already expected a least margin of -0.05, where the old one expected -0.12 and then measured 0.49, so the point sits at the edge of what two mismatch passes can reach, and the old pass was not a margin. The record of commit bd17b2e and its configuration were removed with the point's pass. Before the lookup along VDS changed, the same check of the low-power point with its CMRR rows at 50 dB, run once outside CI, met every row with CMRR d 52.7 dB at ss_cold as its least figure; it was not run again.
 
 ## Results
 
@@ -187,7 +187,9 @@ The benches are plain ngspice decks in `benches/`, fed from `{vdd}` with every i
 | psrr | the two followers of ac, 1 V ac on VDD at 1 kHz; vref and the bias current carry no ripple | psrr_db, the output ripple below the supply's, which is the ripple referred to the input at a gain of one |
 | noise | the two followers of tran, the input on vnn and on vpp | noise_nv, the input-referred density at 1 MHz |
 
-Every bench that holds two circuits prints each row's figure once for each, so the row judges both loops and both pairs. A range edge that the sweep does not reach is printed as the end of the sweep (0 V or the supply), and a dynamic range that holds over the whole sweep as 300 mV, so the figure is never better than what was measured.
+Every bench that holds two circuits prints each row's figure once for each, so the row judges both loops and both pairs.
+
+Every bench but tran and range starts the operating point with a `.nodeset` of each follower's output at the level that the follower holds it (vref, or vref plus the shift), and every bench but tran solves it to `reltol=1e-5`. From zero volts ngspice's first Newton iteration failed on nearly every run after extraction and fell back to gmin stepping, about 295 iterations of 2.5 ms each. From the node set it converges directly on most runs, and an offset run after extraction fell from 1.6 s to 1.0 s. The two starts need not end on the same solution: on one run they ended 9.8 uV apart on the first-stage output, within the tolerance of the Newton iteration. Twelve cmrr runs of signoff's folders at commit 2365595, each run from both starts, differed by up to 0.7 % of a CMRR figure at the default reltol of 1e-3 (0.5 dB on the c mode at ss_hot, VDD/2 + 50 mV) and by 2.2 % on a p mode near a null. At 1e-5, ten of the twelve agreed within 0.005 %, and two n modes still differed by 0.27 % (97.36 dB against 97.61 dB at ff_hot, VDD/2 + 50 mV) and 0.63 % (fs, VDD/2 - 50 mV). The tighter tolerance cost no time. The cmrr bench runs three ac analyses at one operating point (the differential step of the p port, the common step of the p port and that of the n port) and takes the c mode as the sum of the two common steps and the d mode as their difference. Each analysis repeats the operating point, so five analyses cost five of them, and a cmrr run after extraction fell from 4.9 s to about 1.4 s with the node set. `tests/test_benches.py` drives all four inputs together, and then the n port in opposition, at tt on the schematic and holds both modes to the bench's sum and difference within 0.01 dB. A range edge that the sweep does not reach is printed as the end of the sweep (0 V or the supply), and a dynamic range that holds over the whole sweep as 300 mV, so the figure is never better than what was measured.
 
 The Tian probe is a zero-volt source between out and the fed-back input and a zero-ampere current source into that input. One ac run drives the source and one the current source, and the loop gain is -1/(1 - 1/(2 (i1 v2 - v1 i2) + v1 + i2)). `tests/test_benches.py` compares the bench's phase margin with a second simulation at ff_cold, the follower through vnp driven on vpn (`tests/cases/follower.sp`): at the loop's crossover its gain must be 1/(2 sin(PM/2)) within 0.3 dB.
 
