@@ -89,9 +89,13 @@ def test_prediction_at_tt_with_the_small_tables(tmp_path):
     rows = check.run(record, "cells/dda.spice", table_dir="tests/cases/gmid", runs_dir=tmp_path, corners=tt, samples=20)
     loops = {f"{figure}_{loop}_{unit}" for loop in ("vnp", "vpn") for figure, unit in (("gain", "db"), ("gbw", "mhz"), ("pm", "deg"))}
     modes = {f"cmrr_{mode}_db" for mode in "pncd"}
-    assert [row["figure"] for row in rows] == list(check.TOLERANCE)
+    figures = [row for row in rows if row["figure"] in check.TOLERANCE]
+    assert [row["figure"] for row in figures] == list(check.TOLERANCE)
     assert set(check.TOLERANCE) == loops | modes | {"idd_ua", "vos_sigma_mv"}
-    assert all(row["pass"] for row in rows), rows
+    assert all(row["pass"] for row in figures), figures
+
+    # the small tables lack the 4 um and 6 um lengths of the record, so the headroom is only read here, not judged
+    assert [row["figure"] for row in rows[len(figures) :]] == list(check.HEADROOM_FIGURES)
 
 
 def rows_of(errors):

@@ -8,7 +8,7 @@ from pathlib import Path
 from . import files, sim
 from .model import follower, follower_figures, offset_sigma as pelgrom_sigma
 from .model.loop import INPUTS, MODES, common_mode
-from .operating import SMALL_SIGNAL, terminals
+from .operating import HEADROOM_V, SATURATED, SMALL_SIGNAL, NoOperatingPoint, solve, terminals
 from .tables import PER_WIDTH, VGS, Table
 from .topology import CELLS
 
@@ -38,10 +38,27 @@ CELL = CELLS["dda"]
 NODES = tuple(dict.fromkeys(pin for device in CELL.devices.values() for pin in device.pins if pin != "vss")) + ("fb",)
 # the passives are measured apart from the netlist at 0.1 V and 1 MHz
 PROBE_V, PROBE_HZ = 0.1, 1e6
+HEADROOM_FIGURES = tuple(f"{name}_headroom_mv" for name in SATURATED)
+# off vcas, whose diode m16 is far narrower than the tables' 5 um, the model's headroom came within 2.9 mV
+# of ngspice on every device at every point, and 10 mV, a fifth of the rule, leaves that room three times over
+HEADROOM_TOLERANCE = ("mV", 10.0)
 
 
 def transistors():
     return [(name, device.model) for name, device in CELL.devices.items() if device.model.startswith("sg13_lv_")]
+
+
+def probe(instance, device, model):
+    return f"@n.{instance}.x{device}.n{model}"
+
+
+def headroom(instance, device, model):
+    """The let line of a device's VDS over its vdsat in mV, from PSP's own vds and vdss.
+
+    Both are taken as magnitudes, so that a pmos reads as an nmos does and as the tables hold it.
+    """
+    found = probe(instance, device, model)
+    return f"let {device}_headroom_mv = 1e3*(abs({found}[vds])-abs({found}[vdss]))"
 
 
 def passives(model):
@@ -90,7 +107,7 @@ def cmrr_setup(path):
 
 
 def deck(record, corner, netlist, bench="benches/op.sp"):
-    """The op bench with the node voltages and device currents printed, and the record's passives measured beside it."""
+    """The op bench with the node voltages, device currents and headroom printed, and the record's passives measured beside it."""
     found = sim.instances(sim.read_bench(bench), CELL)
     if len(found) != 1:
         raise sim.SimulationError(f"{bench}: {len(found)} instances of {CELL.name}, where the operating point needs one")
@@ -113,9 +130,11 @@ def deck(record, corner, netlist, bench="benches/op.sp"):
         size = record["devices"][device]
         elements += [f"v{device}ac {device}ac 0 dc 0 ac 1", f"x{device}ac {device}ac 0 cap_cmim w={size['w_um']:g}u l={size['l_um']:g}u"]
     lines = [f"let {node}_v = {voltage(node)}" for node in NODES]
-    lines += [f"let {device}_id = abs(@n.{name}.x{device}.n{model}[ids])" for device, model in mos]
+    lines += [f"let {device}_id = abs({probe(name, device, model)}[ids])" for device, model in mos]
+    lines += [headroom(name, device, model) for device, model in mos if device in SATURATED]
     lines += [f"let {device}_ohm = {PROBE_V:g}/abs(i(v{device}dc))" for device in passives("rppd")]
     lines += ["print " + " ".join(f"{node}_v" for node in NODES), "print " + " ".join(f"{device}_id" for device, _ in mos)]
+    lines += ["print " + " ".join(HEADROOM_FIGURES)]
     lines += ["print " + " ".join(f"{device}_ohm" for device in passives("rppd"))]
     lines += [f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}"]
     lines += [f"let {device}_f = abs(imag(i(v{device}ac)))/(2*pi*{PROBE_HZ:g})" for device in passives("cap_cmim")]
@@ -206,13 +225,15 @@ def run(record, netlist, table_dir="build/gmid", runs_dir="build/check/runs", co
     benches = Path(benches)
     loads = loop_loads(benches / "ac.sp")
     cmrr = cmrr_setup(benches / "cmrr.sp")
+    corners = corners or sim.corners()
     mos = [name for name, _ in transistors()]
-    names = [f"{node}_v" for node in NODES] + ["idd_ua"] + [f"{name}_id" for name in mos]
+    names = [f"{node}_v" for node in NODES] + ["idd_ua"] + [f"{name}_id" for name in mos] + list(HEADROOM_FIGURES)
     names += [f"{name}_f" for name in passives("cap_cmim")] + [f"{name}_{unit}" for name in passives("rppd") for unit in ("ohm", "body_f")]
-    rows = []
-    for corner in corners or sim.corners():
-        tables = {model: Table(Path(table_dir) / f"{model}_{corner.name}.npz") for model in ("sg13_lv_nmos", "sg13_lv_pmos")}
+    rows, margins = [], []
+    for corner in corners:
+        tables = tables_at(table_dir, corner)
         values = sim.figures(sim.run(deck(record, corner, netlist, benches / "op.sp"), Path(runs_dir) / corner.name / "op"), names)
+        margins += headroom_rows(record, tables, corner, values)
         ac = sim.bench_deck(benches / "ac.sp", corner, netlist)
         values.update(sim.figures(sim.run(ac, Path(runs_dir) / corner.name / "ac"), LOOP_FIGURES))
         common = sim.bench_deck(benches / "cmrr.sp", corner, netlist)
@@ -225,6 +246,30 @@ def run(record, netlist, table_dir="build/gmid", runs_dir="build/check/runs", co
         for figure in TOLERANCE:
             error, good = compare(figure, predicted[figure], values[figure])
             rows.append({"corner": corner.name, "figure": figure, "predicted": predicted[figure], "simulated": values[figure], "error": error, "tolerance": TOLERANCE[figure], "pass": good})
+
+    # the skewed points hold the headroom rule too, so the op deck runs there as well
+    for point in sim.stress_points(corners):
+        values = sim.figures(sim.run(deck(record, point, netlist, benches / "op.sp"), Path(runs_dir) / point.name / "op"), HEADROOM_FIGURES)
+        margins += headroom_rows(record, tables_at(table_dir, point), point, values)
+    return rows + margins
+
+
+def tables_at(table_dir, corner):
+    return {model: Table(Path(table_dir) / f"{model}_{corner.name}.npz") for model in ("sg13_lv_nmos", "sg13_lv_pmos")}
+
+
+def headroom_rows(record, tables, corner, values):
+    """ngspice's headroom of every saturated device at one point against the model's operating point, solved from the tables alone."""
+    try:
+        model = solve(record, tables, corner.vdd).headroom()
+    except NoOperatingPoint as error:
+        raise NoOperatingPoint(f"{corner.name}: the model finds no operating point ({error})") from None
+    limit = HEADROOM_TOLERANCE[1]
+    rows = []
+    for name, figure in zip(SATURATED, HEADROOM_FIGURES):
+        predicted, simulated = 1e3 * float(model[name]), values[figure]
+        error = abs(predicted - simulated)
+        rows.append({"corner": corner.name, "figure": figure, "predicted": predicted, "simulated": simulated, "error": error, "tolerance": HEADROOM_TOLERANCE, "pass": error <= limit, "rule": simulated >= 1e3 * HEADROOM_V})
     return rows
 
 
@@ -245,7 +290,7 @@ def listed(path):
     for index, entry in enumerate(entries if isinstance(entries, list) else [None]):
         if not isinstance(entry, dict) or set(entry) != {"corner", "figure", "reason"}:
             raise ListError(f"{path}: miss[{index}]: needs exactly corner, figure and reason")
-        if entry["figure"] not in TOLERANCE:
+        if entry["figure"] not in TOLERANCE and entry["figure"] not in HEADROOM_FIGURES:
             raise ListError(f"{path}: miss[{index}].figure: {entry['figure']!r} is not a figure of the check")
         if not str(entry["reason"]).strip():
             raise ListError(f"{path}: miss[{index}].reason: empty")
@@ -268,15 +313,41 @@ def verdicts(rows, known):
 
 
 def report(rows, stream):
+    headroom = [row for row in rows if row["figure"] in HEADROOM_FIGURES]
+    comparisons = [row for row in rows if row["figure"] not in HEADROOM_FIGURES]
     print(f"{'corner':<8} {'figure':<12} {'predicted':>10} {'simulated':>10} {'error':>8} {'tolerance':>10}  verdict", file=stream)
-    for row in rows:
-        verdict = row.get("verdict", "ok" if row["pass"] else "MISS")
-        print(f"{row['corner']:<8} {row['figure']:<12} {row['predicted']:>10.3f} {row['simulated']:>10.3f} {shown(row['error'], row['tolerance']):>8} {shown(row['tolerance'][1], row['tolerance']):>10}  {verdict}", file=stream)
+    for row in comparisons:
+        print(f"{row['corner']:<8} {row['figure']:<12} {row['predicted']:>10.3f} {row['simulated']:>10.3f} {shown(row['error'], row['tolerance']):>8} {shown(row['tolerance'][1], row['tolerance']):>10}  {verdict(row)}", file=stream)
     print(file=stream)
     print(f"{'figure':<12} {'largest error':>13}  {'at':<8} predicted", file=stream)
-    for figure, row in worst(rows).items():
+    for figure, row in worst(comparisons).items():
         side = "high" if row["predicted"] > row["simulated"] else "low"
         print(f"{figure:<12} {shown(row['error'], row['tolerance']):>13}  {row['corner']:<8} {side}", file=stream)
+    if headroom:
+        print(file=stream)
+        margins(headroom, stream)
+
+
+def verdict(row):
+    return row.get("verdict", "ok" if row["pass"] else "MISS")
+
+
+def margins(rows, stream):
+    """Least headroom in ngspice at each point, with the model's figure of the same device and the verdict of every device there."""
+    print(f"headroom (mV): the device with the least in ngspice, the model's error on it (model - ngspice, within {HEADROOM_TOLERANCE[1]:g} mV on every device) and the rule of {1e3 * HEADROOM_V:g} mV", file=stream)
+    print(f"{'point':<12} {'device':<7} {'ngspice':>8} {'model':>8} {'error':>8}  {'rule':<15} verdict", file=stream)
+    for point in dict.fromkeys(row["corner"] for row in rows):
+        found = [row for row in rows if row["corner"] == point]
+        least = min(found, key=lambda row: row["simulated"])
+        others = ", ".join(f"{verdict(row)} {transistor(row)}" for row in found if verdict(row) != "ok")
+        rule = "held" if least["rule"] else "below the rule"
+        print(f"{point:<12} {transistor(least):<7} {least['simulated']:>8.1f} {least['predicted']:>8.1f} {least['predicted'] - least['simulated']:>+8.1f}  {rule:<15} {others or 'ok'}", file=stream)
+    largest = max(rows, key=lambda row: row["error"])
+    print(f"largest model error {largest['predicted'] - largest['simulated']:+.1f} mV, {transistor(largest)} at {largest['corner']}", file=stream)
+
+
+def transistor(row):
+    return row["figure"].removesuffix("_headroom_mv")
 
 
 def shown(number, tolerance):

@@ -245,7 +245,7 @@ def centroid_command(arguments):
 
 
 def check_command(arguments, record):
-    from . import check, sim, tables
+    from . import check, operating, sim, tables
 
     netlist = arguments.netlist or f"cells/{arguments.cell}.spice"
     out = Path(arguments.out or f"build/check/{arguments.cell}.json")
@@ -259,7 +259,7 @@ def check_command(arguments, record):
     except (files.OutputError, check.ListError) as error:
         print(f"ddasizer: check: {error}", file=sys.stderr)
         return 2
-    except (sim.SimulationError, tables.TableError, ValueError) as error:
+    except (sim.SimulationError, tables.TableError, operating.NoOperatingPoint, ValueError) as error:
         print(f"ddasizer: check: {error}", file=sys.stderr)
         return 1
     for (corner, figure), reason in known.items():

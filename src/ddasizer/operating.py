@@ -10,6 +10,9 @@ CELL = CELLS["dda"]
 SMALL_SIGNAL = ("gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "cdg")
 # devices that the bias network holds in saturation by their own gate and drain
 DIODES = ("m7", "m11", "m14", "m16")
+SATURATED = tuple(name for name, device in CELL.devices.items() if device.model.startswith("sg13_lv_") and name not in DIODES)
+# headroom rule: VDS of every saturated device at least vdsat + 50 mV
+HEADROOM_V = 0.05
 
 
 class NoOperatingPoint(Exception):
@@ -31,7 +34,7 @@ class Point:
 
     def headroom(self):
         """VDS over vdsat of every device that must stay saturated, in volts."""
-        return {name: vds - self.vdsat[name] for name, (_, vds, _) in self.terminals.items() if name not in DIODES}
+        return {name: vds - self.vdsat[name] for name, (_, vds, _) in self.terminals.items() if name in SATURATED}
 
 
 def slices(record, tables, cache=None):

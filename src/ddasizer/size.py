@@ -20,7 +20,7 @@ MODES = ("p", "n", "c", "d")
 
 # margin rule: 3 dB on dB rows, 5 deg on the phase margin, 10 % on MHz, uA and mV rows
 MARGIN = {"dB": ("abs", 3.0), "deg": ("abs", 5.0), "MHz": ("rel", 0.10), "uA": ("rel", 0.10), "mV": ("rel", 0.10)}
-HEADROOM_V = 0.05
+HEADROOM_V = operating.HEADROOM_V
 
 # loss on extraction of the signed-off cell, schematic minus RC-extracted, at each point of the report Loss on
 # extraction; a gain where extraction raised the figure counts as none, and a CMRR loss is the largest of its mode

@@ -128,6 +128,8 @@ The one miss is the p mode at fs, a deep null where the simulation gives 124.2 d
 
 The miss of the previous record, the c mode at ff_hot with 83.0 dB simulated, was predicted 3.92 dB low with straight lines along VDS. The same study run gave 83.00 dB there with ngspice's own device values. The tables' gds of the four inputs were each 0.7 % low, which cancels, but the difference of gds between m1 (VDS 0.508 V) and m2 (0.526 V) came out 4.5 % smaller than in ngspice, because gds falls faster near 0.5 V than the straight line from 0.5 V to 0.6 V says. Three ways of interpolating along VDS were tried in the same study on that record, with the op bench's operating points at all 7 corners (largest CMRR error over the 28 comparisons): a cubic through the four nearest drain voltages overshot near the knee (5.11 dB, the c mode at ss_hot), the same cubic in the logarithm gave 2.97 dB, and the monotone cubic gave 0.66 dB. An earlier trial, gds interpolated in its logarithm, gave 2.56 dB for the c mode at ff_hot. The monotone cubic was taken in the tables and the sizer's slices alike, and the sizer was run again with it (section Sizing).
 
+The op deck of the check also prints VDS over vdsat of every saturated device in mV (`m12_headroom_mv`, for example), from PSP's own vds and vdss taken as magnitudes, and it runs at the skewed points as well. The check compares each device with the model's operating point from the tables within 10 mV, a fifth of the rule, because every device off vcas came within 2.9 mV of ngspice at all 11 points. At each point it prints the device with the least headroom in ngspice, the model's figure and error (model minus ngspice) on it, and whether it holds the rule. A device below the rule in ngspice is a figure of the design and does not fail the check. In the run `ddasizer check dda --listed tests/cases/check_misses.toml` on commit bd7c403 with this comparison, m10, m12 and m15 missed at every point but ff_hot and fs_low_hot (m10 was 9.9 mV off at ff_cold), by up to 41.3 mV (m15 at ss_cold), and these 26 comparisons are listed misses. All three hang on vcas, the VGS of the diode m16, which is drawn 0.44 um wide and needs 21.8 mV more at tt and 43.2 mV more at ss_cold than a 5 um device at the same current density. In the same run m12 kept 38.5 mV at ss_hot, 36.7 mV at sf_low_hot and 46.0 mV at fs_low_hot, where the model gave 61.5 mV, 53.8 mV and 50.8 mV.
+
 The check runs on the schematic netlist, so the wiring is not in the model.
 
 ## Sizing
