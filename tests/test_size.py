@@ -187,7 +187,7 @@ def test_mismatch_pass_fails_on_a_missing_figure(tmp_path, monkeypatch, record):
 def test_verification_counts_runs_and_keeps_the_lesser_loop(tmp_path, monkeypatch, record):
     lines = {
         "ac": "gain_vnp_db = 55\ngbw_vnp_mhz = 60\npm_vnp_deg = 70\ngain_vpn_db = 56\ngbw_vpn_mhz = 58\npm_vpn_deg = 71\n",
-        "op": "idd_ua = 250\n",
+        "op": "idd_ua = 250\n" + "".join(f"{device}_headroom_mv = 80\n" for device in size.operating.SATURATED),
         "offset": "vos_abs_mv = 1.5\n",
         "cmrr": "".join(f"cmrr_{mode}_db = 60\n" for mode in "pncd"),
     }
@@ -254,3 +254,28 @@ def test_missing_bench_ends_with_exit_2(tmp_path, capsys):
     assert code == 2
     assert f"ddasizer: size: {tmp_path / 'none'}/ac.sp: no such bench" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_op_bench_prints_the_headroom_of_every_saturated_device():
+    from ddasizer import operating
+
+    lines = size.headroom_lines("benches/op.sp")
+    assert lines[-1] == "print " + " ".join(f"{name}_headroom_mv" for name in operating.SATURATED)
+    assert "let m12_headroom_mv = 1e3*(abs(@n.xdut.xm12.nsg13_lv_nmos[vds])-abs(@n.xdut.xm12.nsg13_lv_nmos[vdss]))" in lines
+    assert not any(line.startswith(("let m7_", "let m16_")) for line in lines)
+
+
+@pytest.mark.parametrize("low, high", [("m10", "m12"), ("m12", "m10")])
+def test_least_headroom_is_taken_in_either_order(low, high):
+    from ddasizer import operating
+
+    values = {f"{name}_headroom_mv": 90.0 for name in operating.SATURATED}
+    values[f"{low}_headroom_mv"], values[f"{high}_headroom_mv"] = 49.9, 50.1
+    found = size.simulated(dict(values, idd_ua=250.0))
+    assert (found["headroom_mv"], found["headroom_device"]) == (49.9, low)
+    assert not any(name.endswith("_headroom_mv") for name in found)
+
+
+def test_missing_headroom_leaves_no_least():
+    found = size.simulated({"idd_ua": 250.0, "m12_headroom_mv": 10.0})
+    assert "headroom_mv" not in found

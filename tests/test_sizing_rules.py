@@ -58,7 +58,7 @@ def test_budget_of_ten_runs_a_corner_and_two_mismatch_passes(tmp_path, monkeypat
     # at the 7 corners are 1820 mismatch runs
     lines = {
         "ac": "".join(f"gain_{loop}_db = 52\ngbw_{loop}_mhz = 52\npm_{loop}_deg = 70\n" for loop in ("vnp", "vpn")),
-        "op": "idd_ua = 250\n",
+        "op": "idd_ua = 250\n" + "".join(f"{device}_headroom_mv = 80\n" for device in size.operating.SATURATED),
         "offset": "vos_abs_mv = 1\n",
         "cmrr": "".join(f"cmrr_{mode}_db = 60\n" for mode in "pncd"),
     }

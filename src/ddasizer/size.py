@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import KIT, operating, passives, sim
-from .check import LOOPS, PELGROM, TOLERANCE
+from .check import HEADROOM_FIGURES, LOOPS, PELGROM, TOLERANCE, headroom
 from .model import follower, follower_figures, offset_sigma
 from .model.loop import common_mode
 from .slices import Slice
@@ -459,7 +459,7 @@ def least_points(context, figures, corrections, count=4):
 # verification with the project's benches
 BENCHES = {
     "ac": ("gain_vnp_db", "gbw_vnp_mhz", "pm_vnp_deg", "gain_vpn_db", "gbw_vpn_mhz", "pm_vpn_deg"),
-    "op": ("idd_ua",),
+    "op": ("idd_ua",) + HEADROOM_FIGURES,
     "offset": ("vos_abs_mv",),
     "cmrr": ("cmrr_p_db", "cmrr_n_db", "cmrr_c_db", "cmrr_d_db"),
 }
@@ -470,6 +470,11 @@ def simulated(values):
     found = dict(values)
     if "vos_abs_mv" in found:
         found["vos_sys_mv"] = found.pop("vos_abs_mv")
+    if all(figure in values for figure in HEADROOM_FIGURES):
+        least = min(HEADROOM_FIGURES, key=values.get)
+        found["headroom_mv"], found["headroom_device"] = values[least], least.split("_")[0]
+        for figure in HEADROOM_FIGURES:
+            found.pop(figure)
     if all(f"gain_{loop}_db" in values for loop in LOOPS):
         for key, unit in (("gain", "db"), ("gbw", "mhz"), ("pm", "deg")):
             found[f"{key}_{unit}"] = min(values[f"{key}_{loop}_{unit}"] for loop in LOOPS)
@@ -496,7 +501,8 @@ def verify(record, context, folder, workers, benches):
 
     def one(job):
         point, bench = job
-        deck = sim.bench_deck(Path(context.benches) / f"{bench}.sp", point, netlist, params=bench_params(context))
+        path = Path(context.benches) / f"{bench}.sp"
+        deck = sim.bench_deck(path, point, netlist, headroom_lines(path) if bench == "op" else (), params=bench_params(context))
         return sim.figures(sim.run(deck, Path(folder) / point.name / bench), BENCHES[bench])
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -506,6 +512,15 @@ def verify(record, context, folder, workers, benches):
         values[point.name].update(found)
         context.runs[point.name] = context.runs.get(point.name, 0) + 1
     return {name: simulated(found) for name, found in values.items()}
+
+
+def headroom_lines(path):
+    """Lines that print VDS over vdsat of every saturated device of the bench's one cell."""
+    found = sim.instances(sim.read_bench(path), CELL)
+    if len(found) != 1:
+        raise SizingError(f"{path}: {len(found)} instances of {CELL.name}, where the headroom is read from one")
+    name, _ = found[0]
+    return [headroom(name, device, CELL.devices[device].model) for device in operating.SATURATED] + ["print " + " ".join(HEADROOM_FIGURES)]
 
 
 def every_bench(context):
@@ -702,6 +717,7 @@ def run(spec, load, table_dir="build/gmid", benches="benches", runs_dir="build/s
         "mismatch": rounded(mismatched or {}),
         "margins": {name: {"margin": round(margin, 3), "point": point, "figure": round(value, 3)} for name, (margin, point, value, _) in rows.items()},
         "headroom_mv_below_rule": {point: round(value, 1) for point, value in headroom.items()},
+        "headroom_mv_below_rule_ngspice": {point: round(found["headroom_mv"], 1) for point, found in measured.items() if found["headroom_mv"] < 1e3 * HEADROOM_V},
         "ngspice_runs": {"deterministic": dict(context_.runs), "mismatch": context_.mismatch_runs},
     }
     say(f"size: ngspice runs per corner {' '.join(f'{point} {count}' for point, count in context_.runs.items())}, mismatch {context_.mismatch_runs}")
