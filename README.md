@@ -146,7 +146,7 @@ The model is the operating point of the follower solved from the gm/ID tables (`
 
 The sizer stops when every binding row holds with its margin, or when its budget of 10 deterministic runs a corner and two mismatch passes is spent. A row that misses its limit after the budget, or that the model misses by more than its prediction tolerance, ends the run with exit code 3, a line for each such row with its best figure, and no record written. Otherwise it writes the record with the sizes, the bias, a sizing block (the knobs, the model's figures and the ngspice figures at every point, the least figure of each mismatch row, each row's least margin in units of the margin rule, any headroom below the rule, and the ngspice runs), and a source field that names the command. The same specification gives the same record byte for byte: `make size` runs the sizer and compares its output with the committed record.
 
-The op bench of every verification round also prints VDS over vdsat of every saturated device, as the check's does, and the record keeps the least of them at each point with its device (`headroom_mv` and `headroom_device` in the ngspice figures) and every point below the rule (`headroom_mv_below_rule_ngspice`). The sizer does not hold the rule on these figures, because the committed record misses it: m12 keeps 38.5 mV at ss_hot, 36.7 mV at sf_low_hot and 46.0 mV at fs_low_hot (the sized record written at commit 34f886e with the headroom prints), where the model gave 61.5 mV, 53.8 mV and 50.8 mV. The model's error comes from m16, drawn 0.44 um wide against the tables' 5 um (section Tables and model). A sizer that drew every finger within 4.5 um to 5.5 um, with the current of the vcas branch as a thirteenth knob, was tried and not taken: its first cut could find no length and current of a one-finger m16 that left m12 more than 1.5 mV at fs_low_hot and 11.0 mV at sf_low_hot while m10 kept its own at the cold points, against 50 mV. With out at VDD/2 the two headrooms add up to VDD/2 - vdsat10 - vdsat12, so vcas only splits them, and the VGS of a diode at another length and current density than m12 moves across temperature otherwise than VGS12 + vdsat10 does: the hot points starve m12 and the cold ones m10. The rule needs a bias whose vcas tracks VGS12 plus VDS10 (a replica of m12 over a device in the sink's place), which is a change of the cell's topology, and it stays open until then.
+The op bench of every verification round also prints VDS over vdsat of every saturated device, as the check's does, and the record keeps the least of them at each point with its device (`headroom_mv` and `headroom_device` in the ngspice figures) and every point below the rule (`headroom_mv_below_rule_ngspice`). The sizer does not hold the rule on these figures, because the committed record misses it: m12 keeps 38.5 mV at ss_hot, 36.7 mV at sf_low_hot and 46.0 mV at fs_low_hot (the record of commit b86a8ef, written by `make size`), where the model gave 61.5 mV, 53.8 mV and 50.8 mV. The model's error comes from m16, drawn 0.44 um wide against the tables' 5 um (section Tables and model). A sizer that drew every finger within 4.5 um to 5.5 um, with the current of the vcas branch as a thirteenth knob, was tried and not taken: its first cut could find no length and current of a one-finger m16 that left m12 more than 1.5 mV at fs_low_hot and 11.0 mV at sf_low_hot while m10 kept its own at the cold points, against 50 mV. With out at VDD/2 the two headrooms add up to VDD/2 - vdsat10 - vdsat12, so vcas only splits them, and the VGS of a diode at another length and current density than m12 moves across temperature otherwise than VGS12 + vdsat10 does: the hot points starve m12 and the cold ones m10. The rule needs a bias whose vcas tracks VGS12 plus VDS10 (a replica of m12 over a device in the sink's place), which is a change of the cell's topology, and it stays open until then.
 
 The run `ddasizer size dda --spec signoff/dda.limits.toml --load 0.5p --workers 8 --out build/size/dda.json` at commit 3af8411, which wrote a file equal to the committed record byte for byte, took 2 min 58 s on this machine with nothing else running.
 
