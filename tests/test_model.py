@@ -231,6 +231,16 @@ def test_two_pole_loop_by_hand():
     assert margin == pytest.approx(84.894, abs=0.01)
 
 
+def test_crossing_found_exactly_between_coarse_grid_points():
+    # the same loop: w^2 solves w^4 / 1e34 + w^2 (1e-14 + 1e-20) + 1 - 1e4 = 0, and the crossing must not
+    # depend on how coarse the grid is that brackets it
+    a, b, c = 1e-34, 1e-14 + 1e-20, 1 - 1e4
+    exact = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)) / (2 * math.pi)
+    for per_decade in (5, 20, 100):
+        _, unity, _ = model.loop_figures(lambda f: model.tian_loop_gain(two_stage_loop(), f, "fb", "out"), batched=True, per_decade=per_decade)
+        assert unity == pytest.approx(exact, rel=1e-9)
+
+
 def test_probe_sees_the_load_of_the_input():
     # 1 pF on fb loads out as much as 1 pF more on out, which moves the output pole to 5e9 rad/s;
     # (1 + w^2 / 1e14)(1 + w^2 / 2.5e19) = 1e4 gives w = 9.8121e8 rad/s and PM = 180 - 89.416 - 11.103 deg

@@ -68,8 +68,8 @@ SOFTNESS = 0.3
 # how far a search after ngspice may move each knob, in the logarithm
 TRUST = 0.2
 LENGTH_KNOBS = ("l_in", "l_tail", "l_vcas")
-# the loop's frequency grid; the crossing itself is found by bisection between grid points
-PER_DECADE = 20
+# the loop's frequency grid, which only brackets the crossing; false position then finds it
+PER_DECADE = 5
 CANDIDATES = 400
 RUNS_PER_CORNER = 10
 MISMATCH_PASSES = 2

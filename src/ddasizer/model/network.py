@@ -106,16 +106,36 @@ def crossing(response, start=1.0, stop=1e11, per_decade=100, batched=False):
     falls = np.nonzero(above[:-1] & ~above[1:])[0]
     if not len(falls):
         raise ValueError(f"the gain does not fall through 1 below {stop:g} Hz")
-    low, high = grid[falls[0]], grid[falls[0] + 1]
-    for _ in range(32):
-        middle = math.sqrt(low * high)
-        if abs(response(middle)) >= 1:
-            low = middle
-        else:
-            high = middle
-    frequency = math.sqrt(low * high)
-    phases = np.unwrap(np.angle(np.append(values[: falls[0] + 1], response(frequency))))
+    first = falls[0]
+    frequency = unity(response, grid[first], grid[first + 1], abs(values[first]), abs(values[first + 1]))
+    phases = np.unwrap(np.angle(np.append(values[: first + 1], response(frequency))))
     return frequency, math.degrees(phases[-1])
+
+
+def unity(response, low, high, at_low, at_high, steps=60):
+    """Where |response| falls through 1 between low and high, by false position on log |response| against log frequency.
+
+    The end that stays put has its value halved each time (the Illinois rule), so the bracket closes
+    in a few steps where bisection needs 32.
+    """
+    x_low, x_high = math.log(low), math.log(high)
+    y_low, y_high = math.log(at_low), math.log(at_high)
+    kept = 0
+    x = (x_low + x_high) / 2
+    for _ in range(steps):
+        x = x_high - y_high * (x_high - x_low) / (y_high - y_low)
+        y = math.log(abs(response(math.exp(x))))
+        if y >= 0:
+            x_low, y_low = x, y
+            y_high = y_high / 2 if kept == 1 else y_high
+            kept = 1
+        else:
+            x_high, y_high = x, y
+            y_low = y_low / 2 if kept == -1 else y_low
+            kept = -1
+        if x_high - x_low < 1e-13 or y == 0:
+            break
+    return math.exp(x)
 
 
 def loop_figures(response, low=10.0, batched=False, per_decade=100):
