@@ -68,3 +68,17 @@ def test_voltage_edges(table, inside, outside, label):
     assert cut.look("id", **dict(point, **inside)) >= 0
     with pytest.raises(OutsideGrid, match=label):
         cut.look("id", **dict(point, **outside))
+
+
+def test_several_quantities_at_once_equal_each_looked_up_alone():
+    from ddasizer.slices import Slice
+    from ddasizer.tables import Table
+
+    table = Table("tests/cases/gmid/sg13_lv_nmos_tt.npz")
+    cut = Slice(table, 1.0)
+    names = ("gm", "gds", "id", "cgg")
+    together = cut.look_many(names, 0.55, 0.37, 0.13)
+    assert together == [cut.look(name, 0.55, 0.37, 0.13) for name in names]
+    # each in its own place, as the four-dimensional lookup of the table gives it
+    for name, value in zip(names, together):
+        assert value == pytest.approx(table.look(name, 1.0, 0.55, 0.37, 0.13), rel=1e-9, abs=0)

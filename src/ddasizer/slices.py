@@ -36,22 +36,7 @@ class Slice:
         return (1 - s) * at(i) + s * at(i + 1)
 
     def look(self, name, vgs, vds, vsb=0.0):
-        i, s = weights(self.vsb, vsb, "VSB", self.path)
-        j, t = weights(self.vds, vds, "VDS", self.path)
-        k, u = weights(self.vgs, vgs, "VGS", self.path)
-        step = self.vds[j + 1] - self.vds[j]
-        low, high, low_slope, high_slope = (float(weight) for weight in hermite(t))
-
-        # the eight grid points around the point, as plain floats, since numpy costs more than it saves here
-        values = self.values[name][i : i + 2, j : j + 2, k : k + 2].tolist()
-        slopes = self.slopes[name][i : i + 2, j : j + 2, k : k + 2].tolist()
-        total = 0.0
-        for row, row_weight in ((0, 1 - s), (1, s)):
-            for column, column_weight in ((0, 1 - u), (1, u)):
-                along = low * values[row][0][column] + high * values[row][1][column]
-                along += step * (low_slope * slopes[row][0][column] + high_slope * slopes[row][1][column])
-                total += row_weight * column_weight * along
-        return total
+        return self.look_many((name,), vgs, vds, vsb)[0]
 
     def gate(self, density, vds, vsb=0.0):
         """VGS that draws density (A per um of width) at one VDS and VSB."""
@@ -80,4 +65,26 @@ class Slice:
         return float(np.interp(density, line, gates))
 
     def small_signal(self, width, vgs, vds, vsb, names):
-        return {name: self.look(name, vgs, vds, vsb) * (width if name in PER_WIDTH else 1.0) for name in names}
+        found = self.look_many(names, vgs, vds, vsb)
+        return {name: value * (width if name in PER_WIDTH else 1.0) for name, value in zip(names, found)}
+
+    def look_many(self, names, vgs, vds, vsb=0.0):
+        """Several quantities at one point, with the grid cell and its weights found once; each as look gives it."""
+        i, s = weights(self.vsb, vsb, "VSB", self.path)
+        j, t = weights(self.vds, vds, "VDS", self.path)
+        k, u = weights(self.vgs, vgs, "VGS", self.path)
+        step = self.vds[j + 1] - self.vds[j]
+        low, high, low_slope, high_slope = (float(weight) for weight in hermite(t))
+        found = []
+        for name in names:
+            # the eight grid points around the point, as plain floats, since numpy costs more than it saves here
+            values = self.values[name][i : i + 2, j : j + 2, k : k + 2].tolist()
+            slopes = self.slopes[name][i : i + 2, j : j + 2, k : k + 2].tolist()
+            total = 0.0
+            for row, row_weight in ((0, 1 - s), (1, s)):
+                for column, column_weight in ((0, 1 - u), (1, u)):
+                    along = low * values[row][0][column] + high * values[row][1][column]
+                    along += step * (low_slope * slopes[row][0][column] + high_slope * slopes[row][1][column])
+                    total += row_weight * column_weight * along
+            found.append(total)
+        return found
