@@ -36,6 +36,22 @@ make test   # the tables, unit tests, the prediction check, the sizer against th
 
 Both commands set up a fresh clone by themselves. They need Python 3.11 with `venv`, and the packages of `pyproject.toml` (numpy, scipy, klayout and pytest) come from PyPI. `.ci/run` installs what CI needs and calls `make test`.
 
+`make test` runs its stages in the order below, prints the time of each and stops at the first that fails. The times are those of `git clone . /tmp/x && cd /tmp/x && HOME=EMPTY taskset -c 0,1 bash .ci/run` at commit f9e7f24, on two cores of this machine with nothing else on them; the run took 43 min 7 s and ended green. They are a benchmark, not a test.
+
+| stage | time on 2 cores |
+|---|---|
+| install | 19 s |
+| tables | 136 s |
+| unit | 114 s |
+| check | 35 s |
+| size | 278 s |
+| cases | 344 s |
+| layouts, centroid, rules | 5 s |
+| signoff | 1654 s, of which spec 1531 s and faults 123 s |
+| datasheets | 0 s |
+
+The DDA is the only design so far, and its share is the whole 43 min, against the 30 min that would leave the integrator and the BOR room within CI's 60. Sign-off runs each of its 1857 mismatch samples in an ngspice process of its own, and on the extracted cell (262 transistors, 1864 resistors) a process spends about 0.6 s reading and expanding the netlist before its first analysis, about 1100 s of the 3060 s of processor time of the spec stage. The benches' node sets and the cmrr bench's three analyses cut the spec stage from 2987 s at commit 2365595 to 1531 s. The two sizings (the DDA, and the 1 pF point whose listed miss is held) took 10.4 min, of which the four mismatch passes took 4.3 min and the six searches on the model about 4 min. A search takes 23 s instead of 42 s since commit 28b1009, with the same records.
+
 ## Layout
 
 The layout generator draws its own MOS finger rows, taps, guard rings and vias with klayout.db. The rule values that it draws to are read from the kit's techparams by the rule names of the SG13G2 Layout Rules (Gat_c, pSD_c, Cnt_a, Cnt_b1, Cnt_c, Cnt_f, M1_c1, Mn_a, Mn_b, Mn_d, V1_a, V1_b, V1_c1, TV1_a, TV1_c), and a test finds each name, with the value that the generator reads, in the kit's DRC deck. The rule document itself is a PDF, which could not be read on this machine, so the names were checked against the deck's rule texts, which quote it by section. Only the MIM capacitor (cmim) and the zero resistor (rppd) are the kit's PCells. The same record always gives the same GDS, byte for byte, because the GDS is written without time stamps.
