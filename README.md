@@ -300,6 +300,20 @@ Each planted fault is a patch in `tests/faults/` that signoff applies to a copy 
 | centroid_break | the placer puts m1 and m2 in the order m1 m1 m2 m2 in rows 1 and 4 | `ddasizer centroid dda` on the rebuilt GDS |
 | doubled_cc | the netlist writer draws Cc twice as long as the record | `ddasizer check dda --listed tests/cases/check_misses.toml` on the rebuilt netlist (GBW about 45 % low) |
 
+## Known misses
+
+What the project knows to fall short, each held by a list or a run so that it stays true, and each with its best figure. The rows of the specification that are not met stand in `signoff/pending` instead.
+
+| miss | held by | best figure | why it stays |
+|---|---|---|---|
+| the model's CMRR of the p mode at fs | `tests/cases/check_misses.toml`, `make check` | 107.0 dB predicted against 124.2 dB in ngspice, 17.25 dB off against 3 dB, 69 dB above the row | a deep null that turns on differences below the tables' resolution; three lookups tried (section Tables and model) |
+| the model's headroom of m10, m12 and m15 | `tests/cases/check_misses.toml`, `make check` | up to 41.3 mV off (m15 at ss_cold) against 10 mV | vcas is the VGS of m16, drawn 0.44 um wide against the tables' 5 um |
+| the headroom rule in ngspice | the record's `headroom_mv_below_rule_ngspice`, written by `make size` | m12 keeps 36.7 mV at sf_low_hot, 38.5 mV at ss_hot and 46.0 mV at fs_low_hot, against 50 mV | the cascode bias needs a replica of m12 (section Sizing) |
+| the 1 pF point of our own | `tests/cases/dda_1pf.misses`, `make cases` | cmrr_d_db 54.79 dB at ss_hot, derated, against 55 | two mismatch passes do not reach it (section Sizing) |
+| the low-power point of our own | a run outside CI, section Sizing | cmrr_d_db 49.87 dB at ss_cold, derated, against 55 | at 130 uA the sizer takes the p, c and d modes only to 49.9 dB to 52.0 dB; CI holds the 1 pF point instead |
+| CI's time for the DDA | the stage times above | 43 min on 2 cores against 30 min | sign-off simulates 1857 mismatch samples after extraction, one process each |
+| the model passes | the sizer's printed times | 23 s a search against the plan's 10 s | every candidate solves the operating point and both loops at four points and, when it beats the best, at all 11 |
+
 ## Folders
 
 | folder | contents |
