@@ -185,7 +185,12 @@ The sizer was also run on points of our own in `tests/cases/`.
 |---|---|---|
 | `dda_1pf.limits.toml`: the rows of the specification with GBW at least 30 MHz | 1 pF (`--load 1p`) | exit code 3 after both mismatch passes: cmrr_d_db 54.79 dB at ss_hot, derated, against 55 (a listed miss, `tests/cases/dda_1pf.misses`); `make cases` sizes it again and fails unless it ends with exactly that line |
 | `dda_low.limits.toml`: supply current at most 130 uA, GBW at least 25 MHz, the other rows as the specification's | 0.5 pF | exit code 3 after both mismatch passes: cmrr_p_db 51.98 dB and cmrr_c_db 51.76 dB at ss_hot, cmrr_d_db 49.87 dB at ss_cold, each derated (a miss, listed here; with straight lines along VDS it missed only cmrr_d_db, with 53.58 dB) |
+| `dda_60ua.limits.toml`: supply current at most 60 uA, GBW at least 8 MHz | 0.5 pF | exit code 3: idd_ua 60.66 uA at ff_hot, vos_sigma_mv 3.03 mV at ss_hot, cmrr_p_db 54.74 dB and cmrr_c_db 54.29 dB at ff_hot, cmrr_d_db 53.26 dB at ss_cold, each derated |
+| `dda_200ua.limits.toml`: supply current at most 200 uA, GBW at least 30 MHz | 0.5 pF | sized, least margin 0.02 (cmrr_c_db) |
+| `dda_600ua.limits.toml`: supply current at most 600 uA, GBW at least 55 MHz | 0.5 pF | exit code 3: cmrr_p_db 53.68 dB and cmrr_d_db 54.15 dB at ss_hot, derated |
 | `dda_fast.limits.toml`: 500 MHz at 300 uA | 0.5 pF | exit code 3 after the model passes, with seven rows that the model misses past its tolerance (GBW 334.6 MHz at tt); `tests/test_size.py` runs an equal point and checks that an existing record is left untouched |
+
+The three points across a decade of current were each sized once, by the sizer of commit c938b40, and are not run in CI. At 60 uA the first cut spends what the supply row leaves after the 20 uA of the two bias branches, and the search then finds too little current for the other rows, so the supply row itself is missed by 1 %. A first cut that took the current of each branch from the rows instead (the tails from the input gm that GBW needs with Cc against the load, the sink from the phase margin and both from the slew rows, with the supply row held only as a limit) was tried and not taken. It left the 60 uA point 11.7 uA under its supply row but missed its CMRR rows (cmrr_d_db 50.69 dB at ss_cold), lost the 200 uA point (GBW 27.16 MHz, cmrr_d_db 49.86 dB), and lost the DDA itself (GBW 47.29 MHz and cmrr_d_db 52.98 dB at ss_hot). The budget that the old first cut fills gives the inputs two to four times the area that the offset row asks, and the CMRR rows under mismatch live on that area, which the search after a mismatch pass can move by only 1.22 times a knob. The repair needs the input area sized from the CMRR rows with mismatch as well, and a first attempt at that lengthened the inputs to 3 um to 4 um and cost about 20 deg of the model's phase margin. The bias current also stays at the benches' 10 uA, because sign-off runs the benches as they are written.
 
 The 1 pF point was met up to commit e5935c1 with a least margin of 0.49 on the d mode, and `signoff run tests/cases/dda_1pf.toml --only spec` at commit bd17b2e held that record on the schematic at the 7 corners (least figures gain 56.6 dB, GBW 33.7 MHz and CMRR d 56.5 dB at ss_hot, PM 69.2 deg at ff_cold, 263 uA at ff_hot, offset sigma 1.74 mV at ss_hot). With the benches' node sets and tighter tolerance (commit bd7c403) round 2 ended with a least margin of 0.65 on the supply current, where it had ended with 0.61 on the phase margin, the search after the first mismatch pass took another path, and the point now misses its d mode by 0.21 dB. Its search after that pass already expected a least margin of -0.05, where the old one expected -0.12 and then measured 0.49, so the point sits at the edge of what two mismatch passes can reach, and the old pass was not a margin. The record of commit bd17b2e and its configuration were removed with the point's pass. Before the lookup along VDS changed, the same check of the low-power point with its CMRR rows at 50 dB, run once outside CI, met every row with CMRR d 52.7 dB at ss_cold as its least figure; it was not run again.
 
@@ -310,6 +315,7 @@ What the project knows to fall short, each held by a list or a run so that it st
 | the model's headroom of m10, m12 and m15 | `tests/cases/check_misses.toml`, `make check` | up to 41.3 mV off (m15 at ss_cold) against 10 mV | vcas is the VGS of m16, drawn 0.44 um wide against the tables' 5 um |
 | the headroom rule in ngspice | the record's `headroom_mv_below_rule_ngspice`, written by `make size` | m12 keeps 36.7 mV at sf_low_hot, 38.5 mV at ss_hot and 46.0 mV at fs_low_hot, against 50 mV | the cascode bias needs a replica of m12 (section Sizing) |
 | the 1 pF point of our own | `tests/cases/dda_1pf.misses`, `make cases` | cmrr_d_db 54.79 dB at ss_hot, derated, against 55 | two mismatch passes do not reach it (section Sizing) |
+| the points at 60 uA and 600 uA of our own | runs outside CI, section Sizing | idd_ua 60.66 uA at ff_hot against 60; cmrr_p_db 53.68 dB at ss_hot against 55 | the first cut fills the supply row's budget, and a first cut from the rows lost the DDA itself (section Sizing) |
 | the low-power point of our own | a run outside CI, section Sizing | cmrr_d_db 49.87 dB at ss_cold, derated, against 55 | at 130 uA the sizer takes the p, c and d modes only to 49.9 dB to 52.0 dB; CI holds the 1 pF point instead |
 | CI's time for the DDA | the stage times above | 43 min on 2 cores against 30 min | sign-off simulates 1857 mismatch samples after extraction, one process each |
 | the model passes | the sizer's printed times | 23 s a search against the plan's 10 s | every candidate solves the operating point and both loops at four points and, when it beats the best, at all 11 |
