@@ -164,20 +164,20 @@ The sizer stops when every binding row holds with its margin, or when its budget
 
 The op bench of every verification round also prints VDS over vdsat of every saturated device, as the check's does, and the record keeps the least of them at each point with its device (`headroom_mv` and `headroom_device` in the ngspice figures) and every point below the rule (`headroom_mv_below_rule_ngspice`). The sizer does not hold the rule on these figures, because the committed record misses it: m12 keeps 38.5 mV at ss_hot, 36.7 mV at sf_low_hot and 46.0 mV at fs_low_hot (the record of commit b86a8ef, written by `make size`), where the model gave 61.5 mV, 53.8 mV and 50.8 mV. The model's error comes from m16, drawn 0.44 um wide against the tables' 5 um (section Tables and model). A sizer that drew every finger within 4.5 um to 5.5 um, with the current of the vcas branch as a thirteenth knob, was tried and not taken: its first cut could find no length and current of a one-finger m16 that left m12 more than 1.5 mV at fs_low_hot and 11.0 mV at sf_low_hot while m10 kept its own at the cold points, against 50 mV. With out at VDD/2 the two headrooms add up to VDD/2 - vdsat10 - vdsat12, so vcas only splits them, and the VGS of a diode at another length and current density than m12 moves across temperature otherwise than VGS12 + vdsat10 does: the hot points starve m12 and the cold ones m10. The rule needs a bias whose vcas tracks VGS12 plus VDS10 (a replica of m12 over a device in the sink's place), which is a change of the cell's topology, and it stays open until then.
 
-The run `ddasizer size dda --spec signoff/dda.limits.toml --load 0.5p --workers 8 --out build/size/dda.json` at commit 3af8411, which wrote a file equal to the committed record byte for byte, took 2 min 58 s on this machine with nothing else running.
+The run `taskset -c 2-7 ddasizer size dda --spec signoff/dda.limits.toml --load 0.5p --workers 6 --out /tmp/size_bench/dda.json` at commit b23e74c, which wrote a file equal to the committed record byte for byte, took 2 min 38 s on six cores of this machine while a CI run had the other two.
 
 | pass | time | ngspice runs | least margin after it |
 |---|---|---|---|
-| first cut | 6.4 s | none | |
-| search, 400 candidates | 35.2 s | none | -1.98 (model, a shortfall counting four times) |
-| round 1 on the schematic | 1.3 s | 40 | -0.45 (idd_ua) |
+| first cut | 8.7 s | none | |
+| search, 400 candidates | 22.2 s | none | -1.98 (model, a shortfall counting four times) |
+| round 1 on the schematic | 1.4 s | 40 | -0.45 (idd_ua) |
 | search again, the model shifted | | none | -0.76 (model) |
-| round 2 on the schematic | 1.3 s | 40 | 0.06 (gbw_mhz) |
-| mismatch pass 1 | 20.6 s | 910 | -0.32 (cmrr_d_db) |
+| round 2 on the schematic | 1.6 s | 40 | 0.06 (gbw_mhz) |
+| mismatch pass 1 | 24.6 s | 910 | -0.32 (cmrr_d_db) |
 | search again with the mismatch, then ac and op at the corners and ac, op and cmrr at the skewed points | | 26 | -0.47 (model) |
-| mismatch pass 2 | 20.3 s | 910 | 0.13 (cmrr_d_db) |
+| mismatch pass 2 | 27.0 s | 910 | 0.13 (cmrr_d_db) |
 
-The sizer prints the mismatch runs as a running count, so its line after the second pass says 1820. Each corner took its 10 deterministic runs and each skewed point 9, as the offset bench runs only at the corners. The record's ngspice figures are those of the final sizes: the loop figures and the current from the last runs, and at the corners the CMRR and offset from the last mismatch pass. The model passes took 42 s, against the plan's budget of 10 s, because each of the 400 candidates solves the operating point and both loops at the four points that bind the best so far, and at all 11 points when it beats it.
+The sizer prints the mismatch runs as a running count, so its line after the second pass says 1820. Each corner took its 10 deterministic runs and each skewed point 9, as the offset bench runs only at the corners. The record's ngspice figures are those of the final sizes: the loop figures and the current from the last runs, and at the corners the CMRR and offset from the last mismatch pass. A search on the model took 22 s, against the plan's budget of 10 s for the model passes (42 s before commit 28b1009), because each of the 400 candidates solves the operating point and both loops at the four points that bind the best so far, and at all 11 points when it beats it.
 
 The sizer was also run on points of our own in `tests/cases/`.
 
