@@ -259,7 +259,7 @@ def test_missing_bench_ends_with_exit_2(tmp_path, capsys):
 def test_op_bench_prints_the_headroom_of_every_saturated_device():
     from ddasizer import operating
 
-    lines = size.headroom_lines("benches/op.sp")
+    lines = size.bench_headroom("benches/op.sp")
     assert lines[-1] == "print " + " ".join(f"{name}_headroom_mv" for name in operating.SATURATED)
     assert "let m12_headroom_mv = 1e3*(abs(@n.xdut.xm12.nsg13_lv_nmos[vds])-abs(@n.xdut.xm12.nsg13_lv_nmos[vdss]))" in lines
     assert not any(line.startswith(("let m7_", "let m16_")) for line in lines)

@@ -61,6 +61,12 @@ def headroom(instance, device, model):
     return f"let {device}_headroom_mv = 1e3*(abs({found}[vds])-abs({found}[vdss]))"
 
 
+def headroom_lines(instance):
+    """The let lines of every saturated device's headroom in one instance of the cell, and their print line."""
+    models = dict(transistors())
+    return [headroom(instance, device, models[device]) for device in SATURATED] + ["print " + " ".join(HEADROOM_FIGURES)]
+
+
 def passives(model):
     return [name for name, device in CELL.devices.items() if device.model == model]
 
@@ -131,10 +137,9 @@ def deck(record, corner, netlist, bench="benches/op.sp"):
         elements += [f"v{device}ac {device}ac 0 dc 0 ac 1", f"x{device}ac {device}ac 0 cap_cmim w={size['w_um']:g}u l={size['l_um']:g}u"]
     lines = [f"let {node}_v = {voltage(node)}" for node in NODES]
     lines += [f"let {device}_id = abs({probe(name, device, model)}[ids])" for device, model in mos]
-    lines += [headroom(name, device, model) for device, model in mos if device in SATURATED]
     lines += [f"let {device}_ohm = {PROBE_V:g}/abs(i(v{device}dc))" for device in passives("rppd")]
     lines += ["print " + " ".join(f"{node}_v" for node in NODES), "print " + " ".join(f"{device}_id" for device, _ in mos)]
-    lines += ["print " + " ".join(HEADROOM_FIGURES)]
+    lines += headroom_lines(name)
     lines += ["print " + " ".join(f"{device}_ohm" for device in passives("rppd"))]
     lines += [f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}"]
     lines += [f"let {device}_f = abs(imag(i(v{device}ac)))/(2*pi*{PROBE_HZ:g})" for device in passives("cap_cmim")]

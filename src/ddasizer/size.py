@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import KIT, operating, passives, sim
-from .check import HEADROOM_FIGURES, LOOPS, PELGROM, TOLERANCE, headroom
+from .check import HEADROOM_FIGURES, LOOPS, PELGROM, TOLERANCE, headroom_lines
 from .model import follower, follower_figures, offset_sigma
 from .model.loop import common_mode
 from .slices import Slice
@@ -502,7 +502,7 @@ def verify(record, context, folder, workers, benches):
     def one(job):
         point, bench = job
         path = Path(context.benches) / f"{bench}.sp"
-        deck = sim.bench_deck(path, point, netlist, headroom_lines(path) if bench == "op" else (), params=bench_params(context))
+        deck = sim.bench_deck(path, point, netlist, bench_headroom(path) if bench == "op" else (), params=bench_params(context))
         return sim.figures(sim.run(deck, Path(folder) / point.name / bench), BENCHES[bench])
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -514,13 +514,13 @@ def verify(record, context, folder, workers, benches):
     return {name: simulated(found) for name, found in values.items()}
 
 
-def headroom_lines(path):
+def bench_headroom(path):
     """Lines that print VDS over vdsat of every saturated device of the bench's one cell."""
     found = sim.instances(sim.read_bench(path), CELL)
     if len(found) != 1:
         raise SizingError(f"{path}: {len(found)} instances of {CELL.name}, where the headroom is read from one")
     name, _ = found[0]
-    return [headroom(name, device, CELL.devices[device].model) for device in operating.SATURATED] + ["print " + " ".join(HEADROOM_FIGURES)]
+    return headroom_lines(name)
 
 
 def every_bench(context):
