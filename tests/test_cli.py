@@ -175,3 +175,18 @@ def test_layout_without_the_kit_names_pdk_root(tmp_path, capsys, monkeypatch, ro
     if root:
         assert str(tmp_path / root) in error
     assert not out.exists()
+
+
+@pytest.mark.parametrize("workers", ["0", "-1"])
+def test_size_without_a_worker_refused(tmp_path, capsys, monkeypatch, workers):
+    from ddasizer import size
+
+    def sized(*args, **kwargs):
+        raise AssertionError("the sizing ran")
+
+    monkeypatch.setattr(size, "run", sized)
+    out = tmp_path / "size" / "dda.json"
+    code = main(["size", "dda", "--load", "0.5p", "--workers", workers, "--out", str(out), "--runs", str(tmp_path / "runs")])
+    assert code == 2
+    assert f"--workers: {workers} is not a count of processes" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []

@@ -215,3 +215,44 @@ def test_rules_without_the_kit_fail(monkeypatch, tmp_path, change, message):
         monkeypatch.setenv("PDK_ROOT", str(tmp_path / change))
     with pytest.raises(KitError, match=message):
         rules.load()
+
+
+def test_nwell_encloses_every_pmos_active(gds):
+    from ddasizer.layout import rules
+
+    _, layout = gds
+    enclosure = round(rules.techparams()["NW_c"] * 1000)
+    pmos = (region(layout, "activ") & region(layout, "psd")).interacting(region(layout, "gatpoly"))
+    assert pmos.count() == 4
+    assert (pmos.sized(enclosure) - region(layout, "nwell")).is_empty()
+
+
+def test_neighbouring_spines_keep_the_wire_space(gds):
+    from ddasizer.layout import rules
+
+    _, layout = gds
+    spines = region(layout, "metal2").interacting(region(layout, "via2")).not_interacting(region(layout, "via1"))
+    boxes = sorted((polygon.bbox() for polygon in spines.each()), key=lambda box: box.left)
+    gaps = sorted(right.left - left.right for left, right in zip(boxes, boxes[1:]))
+    # every gap but the one across the right column
+    assert len(boxes) > 10
+    assert gaps[:-1] == [rules.WIRE_SPACE] * (len(boxes) - 2)
+    assert gaps[-1] > 10 * rules.WIRE_SPACE
+    assert rules.WIRE_SPACE >= rules.METAL_SPACE
+
+
+def test_contacts_of_a_strip_are_centred_and_enclosed():
+    from ddasizer.layout import rules
+    from ddasizer.layout.primitives import Row, Segment, mos_row, strip_width
+
+    canvas = mos_row(Row([Segment(500, 2000, ["g"], ["s", "d"], ["m"])], "n"), {}).canvas
+    centre = strip_width(500) // 2
+    contacts = sorted(box for box in canvas.boxes["cont"] if box[0] + box[2] == 2 * centre)
+    low, high = contacts[0][1], contacts[-1][3]
+    assert len(contacts) == 5
+    assert high - low == 5 * rules.CONT + 4 * rules.CONT_SPACE
+    assert low + high == 2000
+    assert low >= rules.CONT_ACTIV_ENCLOSURE and 2000 - high >= rules.CONT_ACTIV_ENCLOSURE
+    assert canvas.boxes["activ"] == [(0, 0, 2 * strip_width(500) + 500, 2000)]
+    metal = [box for box in canvas.boxes["metal1"] if box[0] < centre < box[2] and box[1] < 1000 < box[3]]
+    assert metal == [(centre - rules.STRIP_METAL // 2, low - rules.M1_ENDCAP, centre + rules.STRIP_METAL // 2, high + rules.M1_ENDCAP)]

@@ -82,6 +82,14 @@ def test_area_in_nwell_is_ignored(cases, capsys):
     assert run([cases["in_nwell"]], capsys)[0] == 0
 
 
+def test_area_under_pwell_block_is_ignored(cases, capsys):
+    # the open box's far side x = 10 is 12 um from the tie; the blocked box, 112 um away, counts for nothing
+    worst = lu_b.worst_distance(cases["pwell_block"])
+    assert worst.distance_um == pytest.approx(12.0, abs=NM)
+    assert worst.x_um == pytest.approx(10.0, abs=NM)
+    assert run([cases["pwell_block"]], capsys)[0] == 0
+
+
 def test_only_nwell_area_passes(cases, capsys):
     assert lu_b.worst_distance(cases["nwell_only"]) is None
     code, out, _ = run([cases["nwell_only"]], capsys)

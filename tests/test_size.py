@@ -100,6 +100,29 @@ def test_the_model_passes_give_the_same_record_twice(tmp_path):
     record.check(json.loads(texts[0]), "sized")
 
 
+def test_m13_fingers_are_as_wide_as_m11s(record):
+    found = size.context(spec.load(LIMITS), 0.5e-12, 10e-6, "build/gmid")
+    devices = size.record_of(record["sizing"]["knobs"], found)["devices"]
+    assert devices["m13"]["ng"] == devices["m11"]["ng"] // 2
+    assert devices["m13"]["w_um"] / devices["m13"]["ng"] == pytest.approx(devices["m11"]["w_um"] / devices["m11"]["ng"])
+
+
+def test_search_moves_knobs_both_ways(context, monkeypatch):
+    proposed = []
+
+    def evaluate(knobs, context, corrections=None, point_names=None):
+        proposed.append(knobs)
+        return 0.0, None, None
+
+    monkeypatch.setattr(size, "evaluate", evaluate)
+    start = size.snapped({name: math.sqrt(low * high) for name, (low, high) in size.BOUNDS.items()})
+    size.search(start, context, candidates=20)
+    # no trial beats the start, so each one is a move from it
+    moves = [math.log(trial[name] / start[name]) for trial in proposed[1:] for name in size.KNOBS]
+    assert len(proposed) == 21
+    assert min(moves) < 0 < max(moves)
+
+
 def test_a_point_out_of_reach_ends_with_exit_3_and_keeps_the_record(tmp_path, capsys):
     fast = tmp_path / "fast.limits.toml"
     fast.write_text(TEXT.replace("min = 50\nunit = \"MHz\"", "min = 500\nunit = \"MHz\""))

@@ -7,6 +7,7 @@ DBU = 0.001
 ACTIV = (1, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
 PSD_ENCLOSURE_UM = 0.1
 BOX = (0.0, 0.0, 10.0, 5.0)
 
@@ -60,6 +61,7 @@ CASES = {
     "ties_20.01_near_left": two_ties(2.0, 8.02),
     "ties_20.01_near_right": two_ties(8.02, 2.0),
     "in_nwell": {"nplus": [BOX, (100.0, 0.0, 110.0, 5.0)], "ties": [(-4.0, 0.0, -2.0, 5.0)], "wells": [(95.0, -5.0, 115.0, 10.0)]},
+    "pwell_block": {"nplus": [BOX, (100.0, 0.0, 110.0, 5.0)], "ties": [(-4.0, 0.0, -2.0, 5.0)], "blocks": [(95.0, -5.0, 115.0, 10.0)]},
     "nwell_only": {"nplus": [(100.0, 0.0, 110.0, 5.0)], "wells": [(95.0, -5.0, 115.0, 10.0)]},
     "no_tie": {"nplus": [BOX]},
     "l_shape": {"nplus": [[(0.0, 0.0), (14.0, 0.0), (14.0, 4.0), (4.0, 4.0), (4.0, 10.0), (0.0, 10.0)]], "ties": [(-3.0, -3.0, -1.0, -1.0)]},
@@ -82,7 +84,7 @@ def write(path, drawing):
     layout = db.Layout()
     layout.dbu = DBU
     top = layout.create_cell("lu_b")
-    activ, psd, nwell = (layout.layer(*layer) for layer in (ACTIV, PSD, NWELL))
+    activ, psd, nwell, block = (layout.layer(*layer) for layer in (ACTIV, PSD, NWELL, PWELL_BLOCK))
     for outline in drawing.get("nplus", []):
         top.shapes(activ).insert(shape(outline))
     for outline in drawing.get("ties", []):
@@ -90,6 +92,8 @@ def write(path, drawing):
         top.shapes(psd).insert(shape(outline).sized(PSD_ENCLOSURE_UM))
     for outline in drawing.get("wells", []):
         top.shapes(nwell).insert(shape(outline))
+    for outline in drawing.get("blocks", []):
+        top.shapes(block).insert(shape(outline))
     if drawing.get("spare"):
         layout.create_cell("spare").shapes(activ).insert(db.DBox(200.0, 0.0, 201.0, 1.0))
     layout.write(str(path))
