@@ -4,7 +4,7 @@
 [[miss]]
 corner = "fs"
 figure = "cmrr_p_db"
-reason = "the p mode sits in a deep null at fs (124.2 dB simulated, 107.0 dB predicted, 69 dB over its row), where the two parts of the common-mode gain cancel almost whole; ngspice's own device values in the same nodal model give 124.2 dB, the tables hold gm of the inputs 0.9 % low there, and that 0.9 % alone moves the prediction by 5.5 dB"
+reason = "the p mode sits in a deep null at fs (132.7 dB simulated, 106.2 dB predicted, 78 dB over its row), where the two parts of the common-mode gain cancel almost whole; ngspice's own device values in the same nodal model give 132.7 dB (doc/reports/studies), so the error lies in the tables, whose differences between the two devices of a pair fall below their resolution there"
 
 # headroom of the devices on vcas, set by the narrow m16
 

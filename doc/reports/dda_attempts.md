@@ -40,7 +40,7 @@ The record held the result of the search, with a 144 um M10 and an 84 um M9. The
 | cmrr_c_db | 58.5 dB | ff_hot | at least 55 | 3.5 dB |
 | cmrr_d_db | 58.4 dB | ss_hot | at least 55 | 3.4 dB |
 
-The project's own rows at sf and fs, 1.08 V, -40 C and 125 C are met as well, but the c mode there has the least margin of all: 55.8 dB at fs, 125 C, 1.08 V. The stretch row vos_sys_mv misses (2.35 mV at ss_hot against 2 mV), because the cancellation of the c mode needs the first-stage nodes apart. The tails keep only 35 mV over vdsat at ss_cold, less than the 50 mV of finding R12, and they are not at the gm/ID of about 17 that the plan gives them.
+The project's own rows at sf and fs, 1.08 V, -40 C and 125 C are met as well, but the c mode there has the least margin of all, 55.8 dB at fs, 125 C, 1.08 V. The stretch row vos_sys_mv misses (2.35 mV at ss_hot against 2 mV), because the cancellation of the c mode needs the first-stage nodes apart. The tails keep only 35 mV over vdsat at ss_cold, less than the 50 mV of finding R12, and they are not at the gm/ID of about 17 that the plan gives them.
 
 ## The loop through vnp
 
@@ -48,10 +48,10 @@ The ac bench of commit 940c525 drove vpp open loop, so its path skipped the mirr
 
 | change | gain (dB) | GBW (MHz) | PM (deg) | result |
 |---|---|---|---|---|
-| none (commit 940c525) | 53.0 | 53.0 | 44.3 | the phase margin misses; 56.9 deg on the schematic |
+| none (commit 940c525) | 53.0 | 53.0 | 44.3 | the phase margin misses (56.9 deg on the schematic) |
 | M9 58.8/0.35 um, mirror 10.5/0.35 um | 51.0 | 54.0 | 53.1 | the shorter M9 and mirror raise both poles |
 | M9 58.8/0.35 um, Cc 20 x 20 um | 51.4 | 49.3 | 57.1 | GBW misses |
-| as above, tails 40/8 um, mirror 15.8/0.5 um (d3) | 51.4 | 52.0 | 55.1 | every ac row met, with 0.1 deg; 69.3 deg on the schematic |
+| as above, tails 40/8 um, mirror 15.8/0.5 um (d3) | 51.4 | 52.0 | 55.1 | every ac row met, with 0.1 deg (69.3 deg on the schematic) |
 | d3, spines 1 um apart in place of 0.3 um | 51.4 | 52.2 | 54.2 | the longer tracks cost more than the space saves |
 | d3, mirror 12/0.5 um | 51.4 | 51.6 | 55.5 | |
 | d3, mirror 12.6/0.4 um | 51.1 | 52.3 | 56.0 | |
@@ -70,7 +70,7 @@ Removing the extracted capacitors of one net at a time from the ff_cold netlist 
 | e1, tracks spread, bias row reordered | 51.0 | 52.4 | 62.9 (from 56.5) |
 | d3, tracks spread, bias row reordered | 51.4 | 52.1 | 61.3 (from 55.1) |
 
-With the phase margin in hand, Cc went down to 19.5 x 19.5 um (54.3 MHz, 58.6 deg on d3). The c mode of CMRR then set the mirror length and M9: with the mirror at 0.5 um it missed at fs, 125 C, 1.08 V (52.6 dB over 30 samples), and at 0.4 um by one sample (54.4 dB). With the mirror at 0.38 um the c mode without mismatch moved with the width of M9 as below (`signoff sim CONFIG cmrr --samples 0`, extracted).
+With the phase margin in hand, Cc went down to 19.5 x 19.5 um (54.3 MHz, 58.6 deg on d3). The c mode of CMRR then set the mirror length and M9. With the mirror at 0.5 um it missed at fs, 125 C, 1.08 V (52.6 dB over 30 samples), and at 0.4 um by one sample (54.4 dB). With the mirror at 0.38 um the c mode without mismatch moved with the width of M9 as below (`signoff sim CONFIG cmrr --samples 0`, extracted).
 
 | M9 width (um) | c at ss_cold (dB) | c at fs, 125 C, 1.08 V (dB) |
 |---|---|---|
@@ -78,7 +78,7 @@ With the phase margin in hand, Cc went down to 19.5 x 19.5 um (54.3 MHz, 58.6 de
 | 58.8 (mirror 0.375 um) | 58.1 | 56.8 |
 | 59.6 (mirror 0.38 um, w1) | 57.8 | 57.8 |
 
-The sizing v1 (mirror 12/0.375 um, M9 59.6/0.35 um, Cc 19.5 x 19.5 um) met every binding and `_skew_low` row over its samples (`signoff sim CONFIG cmrr`, `offset` and `op`): the c mode kept 56.4 dB at ss_cold and 56.5 dB at fs, 125 C, 1.08 V, and the d mode 60.1 dB at ss_hot. Its 375 nm gates put the finger centres off the 5 nm grid, which the kit's DRC deck found, so the generator now refuses a gate length that is not a multiple of 10 nm, and w1 has a 12.16/0.38 um mirror (its c mode without mismatch is within 0.3 dB of v1's). The tails of v1 kept 32 mV over vdsat at ss_cold and 34 mV at ss_hot (headroom study bench), so a common mode 50 mV below VDD/2 put them in triode: the own rows at VDD/2 - 50 mV and + 50 mV gave 45.7 dB (c), 49.7 dB (n), 50.6 dB (p) and 54.4 dB (d) over 30 samples, at ss_cold and ss_hot.
+The sizing v1 (mirror 12/0.375 um, M9 59.6/0.35 um, Cc 19.5 x 19.5 um) met every binding and `_skew_low` row over its samples (`signoff sim CONFIG cmrr`, `offset` and `op`). The c mode kept 56.4 dB at ss_cold and 56.5 dB at fs, 125 C, 1.08 V, and the d mode 60.1 dB at ss_hot. Its 375 nm gates put the finger centres off the 5 nm grid, which the kit's DRC deck found, so the generator now refuses a gate length that is not a multiple of 10 nm, and w1 has a 12.16/0.38 um mirror (its c mode without mismatch is within 0.3 dB of v1's). The tails of v1 kept 32 mV over vdsat at ss_cold and 34 mV at ss_hot (headroom study bench), so a common mode 50 mV below VDD/2 put them in triode. The own rows at VDD/2 - 50 mV and + 50 mV gave 45.7 dB (c), 49.7 dB (n), 50.6 dB (p) and 54.4 dB (d) over 30 samples, at ss_cold and ss_hot.
 
 The tails mirror the bias diode M11, so their vdsat is set by the current density of M11. Headroom was tried before the cancellation:
 
@@ -89,7 +89,7 @@ The tails mirror the bias diode M11, so their vdsat is set by the current densit
 | y1, Cc 20.5 x 20.5 um (y2) | 52.4 | 55.1 | PM 60.2 deg, GBW 56.0 MHz |
 | three times as wide, Cc 21 x 21 um | 53.0 | | the c mode at ss_cold falls to 55.5 dB at VDD/2 |
 
-The M9 width then balanced the c mode of y2 again: 57.4 dB and 56.1 dB at ss_cold and fs, 125 C, 1.08 V with M9 at 59.6 um, 56.6 dB and 58.3 dB at 60.8 um, and 56.9 dB and 57.3 dB at 60.24 um. Over its samples that sizing met every binding row, but the supply current reached 295 uA at ff_cold against 300 uA, so M10 went down to 272 um (281 uA). Less current in M9 moved the c mode again, and M9 followed it:
+The M9 width then balanced the c mode of y2 again, with 57.4 dB and 56.1 dB at ss_cold and fs, 125 C, 1.08 V with M9 at 59.6 um, 56.6 dB and 58.3 dB at 60.8 um, and 56.9 dB and 57.3 dB at 60.24 um. Over its samples that sizing met every binding row, but the supply current reached 295 uA at ff_cold against 300 uA, so M10 went down to 272 um (281 uA). Less current in M9 moved the c mode again, and M9 followed it:
 
 | M9 width with M10 at 272 um (um) | c at ss_cold (dB) | c at fs, 125 C, 1.08 V (dB) | over 30 samples |
 |---|---|---|---|
@@ -117,7 +117,7 @@ The record then had 80/8 um tails, a 16/4 um bias diode M11, an 8/4 um M13, a 27
 | cmrr_c_db | 55.2 dB | ss_cold | at least 55 | 0.2 dB |
 | cmrr_d_db | 57.5 dB | ss_hot | at least 55 | 2.5 dB |
 
-The `_skew_low` rows are met as well, the least being the c mode with 56.5 dB at fs, 125 C, 1.08 V. The margin rule of the plan (architecture, section Verification: 3 dB on dB rows, 5 deg on the phase margin, 10 % on MHz, uA and mV rows) is not met by gain (2.3 dB), phase margin (4.3 deg), current (6 %) and the c, n and d modes of CMRR (0.2 dB, 2.9 dB and 2.5 dB). The margin rows themselves are not built yet. The own rows at VDD/2 +- 50 mV gave 54.7 dB (p), 53.5 dB (n) and 50.8 dB (c) at ss_cold, 50 mV below, and 55.2 dB (d, met). They stay stretch rows, as the locked pending list takes no new row. The stretch row vos_sys_mv misses with 2.48 mV at ss_hot.
+The `_skew_low` rows are met as well, the least being the c mode with 56.5 dB at fs, 125 C, 1.08 V. The margin rule of the plan (architecture, section Verification) asks for 3 dB on dB rows, 5 deg on the phase margin and 10 % on MHz, uA and mV rows. It is not met by gain (2.3 dB), phase margin (4.3 deg), current (6 %) and the c, n and d modes of CMRR (0.2 dB, 2.9 dB and 2.5 dB). The margin rows themselves are not built yet. The own rows at VDD/2 +- 50 mV gave 54.7 dB (p), 53.5 dB (n) and 50.8 dB (c) at ss_cold, 50 mV below, and 55.2 dB (d, met). They stay stretch rows, as the locked pending list takes no new row. The stretch row vos_sys_mv misses with 2.48 mV at ss_hot.
 
 ## The sink within the kit's finger width
 
@@ -179,9 +179,24 @@ The `_skew_low` rows are met as well, the least being the c mode with 57.0 dB at
 
 ## The sizer's record
 
-From commit f7cfdf1 `designs/dda.json` is written by `ddasizer size dda` from the specification, and the record tuned on the benches that this report follows is retired. The README, section Sizing, gives the sizer's runs, and the section Results the sign-off figures of its record.
+From commit f7cfdf1 `designs/dda.json` is written by `ddasizer size dda` from the specification, and the record tuned on the benches that this report follows is retired. The README, section Sizing, describes the sizer, and the report Sizing gives its runs.
 
-From commit bd17b2e the tables are read along VDS by a monotone cubic instead of straight lines, and the sizer wrote a new record from the same specification (inputs 42.92/1.5 um, M9 126.49/0.35 um, Cc 21.02 um a side). The README, section Results, gives its sign-off figures.
+The sizer's first record (commit f7cfdf1, tables read by straight lines along VDS) passed `signoff run signoff/dda.toml` with 23 spec items, when the rows at VDD/2 +- 50 mV and the p-mode margin row were still stretch rows. Its worst figures were GBW 51.9 MHz, 287 uA, CMRR p 57.0 dB and d 55.8 dB at ss_cold, and d 53.9 dB at VDD/2 - 50 mV.
+
+From commit bd17b2e the tables are read along VDS by a monotone cubic (report Tables and model), and the sizer wrote a new record from the same specification. The README, section Results, gives its sign-off figures. Its main devices differ from those of the record tuned on the benches as below.
+
+| device | tuned on the benches (commit a063061) | written by the sizer (commit bd17b2e) |
+|---|---|---|
+| inputs m1 to m4 | 48/2 um | 42.92/1.5 um |
+| tails m5, m6 | 80/8 um | 98/6 um |
+| bias diode m11 | 16/4 um | 28.59/6 um |
+| mirror m7, m8 | 12.16/0.38 um | 33.56/0.35 um |
+| m9 | 55.2/0.35 um | 126.49/0.35 um |
+| sink m10 | 340/5 um in 34 fingers | 362.4/4 um in 73 fingers of about 5 um |
+| cc | 20.5 um a side | 21.02 um a side |
+| rz | 1/10 um | 1/4.77 um |
+
+In the sized record every finger is 4.2 um to 5.4 um wide, near the tables' 5 um, except those of m14 and m15 (3.575 um) and of the diode m16 (0.44 um).
 
 ## Floorplan
 
@@ -195,12 +210,12 @@ The area row asks for at most 5000 um2. The record of commit bd17b2e was drawn i
 | 3: two columns, Cc over the sink | 14283eb | 10550 | 64.6 | 51.6 | 56.3 | 55.3 |
 
 1. The tails went to five rows of two units of each device (m5 m6 m6 m5, then m6 m5 m5 m6), the bias row was split into m13 with m11 and a row of m12 with m16, and the sink rows were made as wide as the widest of those rows (six rows instead of seven). The cell stayed one column, 76.6 um by 195.1 um, because the quad (21 um), the mirror and output (27 um) and the compensation (30.5 um) still stood alone in rows as wide as the tails.
-2. Two columns: the current sources on the left with their spines between the columns, the quad, mirror, output and compensation on the right with their spines at the edge, and the nets of both columns (tp, tn, vss, vdd, out) crossing on Metal3 in a channel above the tails and the quad. The sink rows that fit beside the quad stand above the tails, and the cascode row and the bias PMOS go to the shorter upper part. 113.8 um by 103.3 um.
+2. Two columns, the current sources on the left with their spines between the columns, the quad, mirror, output and compensation on the right with their spines at the edge, and the nets of both columns (tp, tn, vss, vdd, out) crossing on Metal3 in a channel above the tails and the quad. The sink rows that fit beside the quad stand above the tails, and the cascode row and the bias PMOS go to the shorter upper part. 113.8 um by 103.3 um.
 3. As 2, with Cc drawn over the upper sink rows instead of beside the zero resistor. Its bottom plate reaches the left out spine on a Metal5 tab and its top plate the landing beside rz on a TopMetal1 strap. 110.4 um by 95.6 um.
 
 The committed layout is attempt 3. It keeps every binding row, and the phase margin gained 1.9 deg over the one-column cell. The d mode of CMRR at VDD/2 - 50 mV kept 0.3 dB over its row against 1.1 dB in attempt 2, so attempt 2 is the choice if that row is to keep more room.
 
-The row can't be met by a floorplan of this record. The blocks themselves (the rows with their taps, bars and tracks, the quad in its ring, the mirror and output in their well) cover 6612 um2 in attempt 3 before any gap, channel or spine, and their gates alone 3244 um2: the sink, 362.4/4 um, has 1450 um2 and the tails, 98/6 um each, 1176 um2. The sizer holds no bound on area, and it fixes the sink's length at 4 um. Meeting 5000 um2 needs an area row in the sizer, which would trade the sink's and the tails' lengths against gain and the CMRR rows, so `stretch:dda:area_um2` stays in `signoff/pending` with 10550 um2.
+The row can't be met by a floorplan of this record. The blocks themselves (the rows with their taps, bars and tracks, the quad in its ring, the mirror and output in their well) cover 6612 um2 in attempt 3 before any gap, channel or spine, and their gates alone 3244 um2. Of these the sink, 362.4/4 um, has 1450 um2 and the tails, 98/6 um each, 1176 um2. The sizer holds no bound on area, and it fixes the sink's length at 4 um. Meeting 5000 um2 needs an area row in the sizer, which would trade the sink's and the tails' lengths against gain and the CMRR rows, so `stretch:dda:area_um2` stays in `signoff/pending` with 10550 um2.
 
 ## Systematic offset
 

@@ -45,7 +45,8 @@ The p mode at fs loses 17.77 dB. Its schematic figure of 98.83 dB lies far above
 
 ## As the sizer takes it
 
-`ddasizer size` derates each schematic figure by the loss of this table at the same point: gain and phase margin by the larger loss of the two loops, GBW by its relative loss, and none where extraction raised the figure. The supply current is raised by 0.6 %, the largest relative rise. A CMRR is lowered by the largest loss of its mode among the points where the schematic gave under 70 dB (p 2.3 dB, n 0.8 dB, c 1.8 dB, d none), because the loss near a null says nothing of the figures that bind.
+`ddasizer size` derates each schematic figure by the loss of this table at the same point, gain and phase margin by the larger loss of the two loops, GBW by its relative loss, and none where extraction raised the figure. The supply current is raised by 0.6 %, the largest relative rise. A CMRR is lowered by the largest loss of its mode among the points where the schematic gave under 70 dB (p 2.3 dB, n 0.8 dB, c 1.8 dB, d none), because the loss near a null says nothing of the figures that bind.
 
 The sized cell lost less. At ff_cold its phase margin was 67.0 deg on the schematic (the sizer's second round) and 62.6 deg after extraction (`signoff run signoff/dda.toml` on the sized record of commit f7cfdf1), a loss of 4.4 deg against the 10.9 deg above. Its GBW at ss_hot rose from 51.7 MHz to 51.9 MHz.
 
+The record of commit bd17b2e, drawn in the two-column layout of commit 14283eb, lost 2.8 deg at ff_cold, with 67.4 deg on the schematic against 64.6 deg after extraction in the run `signoff run signoff/dda.toml` at that commit (README, section Results).
