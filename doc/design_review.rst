@@ -24,7 +24,7 @@ The design review of the architecture made twelve findings before any design wor
      - critical
      - CMRR has a systematic part. A common step moves both first-stage nodes by about 1/(gm7 R_tail), which left the c mode near 50 dB at ss_hot before any mismatch.
      - M9 runs at a higher current density than the mirror, so that the first-stage output sits slightly below the diode node and the two parts of the common-mode gain cancel in the main. The sizer predicts each mode's CMRR from the nodal model at the operating point that it solves from the tables, and sets M9's density and the tail length with it. The reports CMRR without and with mismatch and DDA attempts give the runs before the sizer.
-     - cmrr bench, 30 mismatch samples at all 7 corners and at sf and fs at 1.08 V, after extraction. On the sized record the least value is 56.9 dB (d mode at ss_hot), in the run ``signoff run signoff/dda.toml`` at commit bd17b2e. ``ddasizer check dda`` holds the predicted CMRR of each mode without mismatch within 3 dB at 27 of 28 comparisons, the largest error being 0.60 dB. The p mode at fs, a deep null at 124.2 dB, is a listed miss (107.0 dB predicted), and the nodal model gives 124.2 dB there with ngspice's own device values.
+     - cmrr bench, 30 mismatch samples at all 7 corners and at sf and fs at 1.08 V, after extraction. On the sized record the least value is 56.9 dB (d mode at ss_hot), in the run ``signoff run signoff/dda.toml`` at commit bd17b2e. ``ddasizer check dda`` holds the predicted CMRR of each mode without mismatch within 3 dB at 27 of 28 comparisons, the largest error being 0.60 dB. The p mode at fs, a deep null at 132.73 dB, is a listed miss (106.25 dB predicted, ``make check`` at commit 02b45c5), and the nodal model gives 132.71 dB there with ngspice's own device values (report Studies).
    * - R3
      - major
      - A1 <= gm1/(2 gds1) is about 20 dB at ss_hot, so 27 dB per stage is out of reach, and a long M9 puts the second pole below GBW.

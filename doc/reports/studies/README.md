@@ -85,9 +85,9 @@ Commit bd7c403 set the benches' node sets and `reltol=1e-5`, and the p mode at f
 
 Run F gave the largest errors over the 28 comparisons as 3.92 dB (linear, c mode at ff_hot), 5.11 dB (cubic), 2.97 dB (log-cubic), 0.66 dB (pchip) and 1.05 dB (pchip-all). Run G predicted the p mode at fs at 111.90 dB with pchip-all, 12.32 dB short of the bench, with the inputs' gm within 0.065 %.
 
-### Against the figures of the README
+### Against the figures quoted before
 
-The README (section Tables and model) quotes a study that was not committed. The table compares its figures with the runs above.
+Before this script was kept, the README quoted figures of a study whose script was not committed. The table compares them with the runs above.
 
 | quoted | here | run |
 |---|---|---|
