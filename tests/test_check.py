@@ -64,6 +64,28 @@ def test_mismatch_header_names_the_sample():
     assert "mismatch" not in sim.header(tt)
 
 
+@pytest.mark.parametrize("bench, corner, names", [("offset", "tt", ["vos_mv"]), ("cmrr", "ss_hot", ["cmrr_p_db", "cmrr_n_db", "cmrr_c_db", "cmrr_d_db"])])
+def test_samples_in_one_run_equal_one_run_a_sample(tmp_path, bench, corner, names):
+    point = next(found for found in sim.corners() if found.name == corner)
+    path = Path("benches") / f"{bench}.sp"
+    alone = [sim.figures(sim.run(sim.bench_deck(path, point, "cells/dda.spice", mismatch=True, seed=seed), tmp_path / str(seed)), names) for seed in (1, 2, 3)]
+    together = sim.sample_figures(sim.run(sim.bench_deck(path, point, "cells/dda.spice", mismatch=True, seeds=(1, 2, 3)), tmp_path / "all"), (1, 2, 3), names)
+    assert together == alone
+    assert alone[0] != alone[1]
+
+
+def test_samples_are_read_in_order_and_a_missing_one_fails():
+    log = f"header\n{sim.MARK} 4\nvos_mv = 1.5\n{sim.MARK} 5\nvos_mv = -0.5\n"
+    assert sim.sample_figures(log, (4, 5), ["vos_mv"]) == [{"vos_mv": 1.5}, {"vos_mv": -0.5}]
+    with pytest.raises(sim.SimulationError, match="samples \\[4, 5\\], where \\[4, 5, 6\\]"):
+        sim.sample_figures(log, (4, 5, 6), ["vos_mv"])
+    with pytest.raises(sim.SimulationError, match="samples \\[4, 5\\], where \\[5, 4\\]"):
+        sim.sample_figures(log, (5, 4), ["vos_mv"])
+    with pytest.raises(sim.SimulationError, match="no value for vos_mv"):
+        sim.sample_figures(f"{sim.MARK} 1\nvos_mv = fast\n", (1,), ["vos_mv"])
+    assert sim.chunks(range(1, 24)) == [tuple(range(1, 11)), tuple(range(11, 21)), (21, 22, 23)]
+
+
 def test_failing_deck_fails(tmp_path):
     with pytest.raises(sim.SimulationError, match="ngspice failed"):
         sim.run("broken deck\nx1 a b nokit_device\n.end\n", tmp_path / "run")

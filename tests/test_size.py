@@ -178,23 +178,32 @@ def mismatch_context(tmp_path):
     return found
 
 
+def samples(lines):
+    """A fake mismatch run that prints lines(bench, seed) for each sample that its folder names."""
+
+    def printed(folder):
+        bench, first, last = folder.name.split("_")
+        return "".join(f"{size.sim.MARK} {seed}\n" + lines(bench, seed) for seed in range(int(first), int(last) + 1))
+
+    return printed
+
+
 @pytest.mark.parametrize("low_seed", [1, 30])
 def test_mismatch_pass_keeps_the_least_sample_in_both_orders(tmp_path, monkeypatch, record, low_seed):
-    def printed(folder):
-        bench, seed = folder.name.split("_")
+    def lines(bench, seed):
         if bench == "offset":
-            return f"vos_mv = {0.1 * (int(seed) % 7)}\n"
-        value = 54.0 if int(seed) == low_seed else 60.0 + int(seed) / 100
+            return f"vos_mv = {0.1 * (seed % 7)}\n"
+        value = 54.0 if seed == low_seed else 60.0 + seed / 100
         return "".join(f"cmrr_{mode}_db = {value}\n" for mode in "pncd")
 
-    fake_runs(monkeypatch, printed)
+    fake_runs(monkeypatch, samples(lines))
     found = size.mismatch(record, mismatch_context(tmp_path), tmp_path / "runs", workers=2)
     assert found["ss_cold"]["cmrr_d_db"] == 54.0
     assert found["tt"]["vos_sigma_mv"] > 0
 
 
 def test_mismatch_pass_fails_when_the_samples_do_not_vary(tmp_path, monkeypatch, record):
-    fake_runs(monkeypatch, lambda folder: "vos_mv = 0.5\n" + "".join(f"cmrr_{mode}_db = 60\n" for mode in "pncd"))
+    fake_runs(monkeypatch, samples(lambda bench, seed: "vos_mv = 0.5\n" + "".join(f"cmrr_{mode}_db = 60\n" for mode in "pncd")))
     with pytest.raises(size.SizingError, match="did not vary"):
         size.mismatch(record, mismatch_context(tmp_path), tmp_path / "runs", workers=1)
 
@@ -202,7 +211,7 @@ def test_mismatch_pass_fails_when_the_samples_do_not_vary(tmp_path, monkeypatch,
 def test_mismatch_pass_fails_on_a_missing_figure(tmp_path, monkeypatch, record):
     from ddasizer import sim
 
-    fake_runs(monkeypatch, lambda folder: "vos_mv = 0.5\ncmrr_p_db = 60\n")
+    fake_runs(monkeypatch, samples(lambda bench, seed: "vos_mv = 0.5\ncmrr_p_db = 60\n"))
     with pytest.raises(sim.SimulationError, match="no value for cmrr_n_db"):
         size.mismatch(record, mismatch_context(tmp_path), tmp_path / "runs", workers=1)
 

@@ -55,7 +55,7 @@ def test_budget_of_ten_runs_a_corner_and_two_mismatch_passes(tmp_path, monkeypat
     # every figure meets its row short of the margin, so the sizer runs until its budget is spent: two rounds of
     # the four benches, then ac and op after the first mismatch pass, 4 + 4 + 2 = 10 runs at a corner and
     # 3 + 3 + 3 = 9 at a skewed point, which has no offset bench; two passes of 100 offset and 30 cmrr samples
-    # at the 7 corners are 1820 mismatch runs
+    # at the 7 corners are 1820 mismatch samples
     lines = {
         "ac": "".join(f"gain_{loop}_db = 52\ngbw_{loop}_mhz = 52\npm_{loop}_deg = 70\n" for loop in ("vnp", "vpn")),
         "op": "idd_ua = 250\n" + "".join(f"{device}_headroom_mv = 80\n" for device in size.operating.SATURATED),
@@ -64,10 +64,12 @@ def test_budget_of_ten_runs_a_corner_and_two_mismatch_passes(tmp_path, monkeypat
     }
 
     def printed(deck, folder):
-        bench, _, seed = Path(folder).name.partition("_")
-        if bench == "offset" and seed:
-            return f"vos_mv = {0.1 * (int(seed) % 7)}\n"
-        return lines[bench]
+        bench, _, seeds = Path(folder).name.partition("_")
+        if not seeds:
+            return lines[bench]
+        first, last = (int(seed) for seed in seeds.split("_"))
+        sample = (lambda seed: f"vos_mv = {0.1 * (seed % 7)}\n") if bench == "offset" else (lambda seed: lines[bench])
+        return "".join(f"{sim.MARK} {seed}\n" + sample(seed) for seed in range(first, last + 1))
 
     figures = {"gain_db": 52.0, "gbw_mhz": 52.0, "pm_deg": 70.0, "idd_ua": 250.0, "vos_sigma_mv": 1.0, "vos_sys_mv": 1.0, "headroom_mv": 80.0}
     figures |= {f"cmrr_{mode}_db": 60.0 for mode in "pncd"}
@@ -82,4 +84,4 @@ def test_budget_of_ten_runs_a_corner_and_two_mismatch_passes(tmp_path, monkeypat
     corners = {corner.name for corner in wanted.corners}
     assert {point: count for point, count in runs["deterministic"].items() if point in corners} == dict.fromkeys(corners, 10)
     assert {point: count for point, count in runs["deterministic"].items() if point not in corners} == {point.name: 9 for point in sim.stress_points(wanted.corners)}
-    assert runs["mismatch"] == 1820
+    assert runs["mismatch_samples"] == 1820

@@ -149,13 +149,13 @@ def deck(record, corner, netlist, bench="benches/op.sp"):
 
 
 def offset_sigma(corner, netlist, runs_dir, samples=SAMPLES, workers=2, bench="benches/offset.sp"):
-    def one(seed):
-        text = sim.bench_deck(bench, corner, netlist, mismatch=True, seed=seed)
-        log = sim.run(text, Path(runs_dir) / corner.name / "offset" / str(seed))
-        return sim.figures(log, ["vos_mv"])["vos_mv"]
+    def one(seeds):
+        text = sim.bench_deck(bench, corner, netlist, mismatch=True, seeds=seeds)
+        log = sim.run(text, Path(runs_dir) / corner.name / "offset" / f"{seeds[0]}_{seeds[-1]}")
+        return [found["vos_mv"] for found in sim.sample_figures(log, seeds, ["vos_mv"])]
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        values = list(pool.map(one, range(1, samples + 1)))
+        values = [value for chunk in pool.map(one, sim.chunks(range(1, samples + 1))) for value in chunk]
     if len(set(values)) < 2:
         raise sim.SimulationError(f"{corner.name}: the mismatch samples did not vary")
     return statistics.stdev(values)

@@ -11,6 +11,9 @@ LIMITS = "signoff/dda.limits.toml"
 # these newton iterations; the wall-clock guard only ends a hung process, far above any real run
 ITERATIONS = ".option itl1=100 itl2=50 itl4=10"
 HUNG_S = 3600
+# mismatch samples that one ngspice process runs, each drawn afresh by setseed and mc_source
+SAMPLES_PER_RUN = 10
+MARK = "mismatch sample"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -100,6 +103,20 @@ def figures(log, names):
     return found
 
 
+def sample_figures(log, seeds, names):
+    """The figures of each sample of a deck that ran several, in the order of seeds; a sample not run is an error."""
+    parts = re.split(rf"^{MARK} (\d+)\s*$", log, flags=re.M)
+    found = [int(number) for number in parts[1::2]]
+    if found != list(seeds):
+        raise SimulationError(f"ngspice ran the mismatch samples {found}, where {list(seeds)} were asked for")
+    return [figures(text, names) for text in parts[2::2]]
+
+
+def chunks(seeds, size=SAMPLES_PER_RUN):
+    seeds = list(seeds)
+    return [tuple(seeds[index : index + size]) for index in range(0, len(seeds), size)]
+
+
 def read_bench(path):
     path = Path(path)
     if not path.is_file():
@@ -107,10 +124,11 @@ def read_bench(path):
     return path.read_text()
 
 
-def bench_deck(path, corner, netlist, lines=(), mismatch=False, seed=None, elements=(), params=None):
+def bench_deck(path, corner, netlist, lines=(), mismatch=False, seed=None, elements=(), params=None, seeds=None):
     """A bench deck with the corner and the netlist after its title line, extra elements ahead of its .control block and extra lines at the end of it.
 
-    params are written after the bench's own .param lines, which they override.
+    params are written after the bench's own .param lines, which they override. With seeds, the control block
+    runs once for each mismatch sample, after a line that names it (sample_figures splits the log there).
     """
     path = Path(path)
     title, *body = read_bench(path).splitlines()
@@ -123,7 +141,15 @@ def bench_deck(path, corner, netlist, lines=(), mismatch=False, seed=None, eleme
     if not Path(netlist).is_file():
         raise SimulationError(f"{netlist}: no such netlist")
     top = [title, header(corner, mismatch, seed).rstrip(), f".include {Path(netlist).resolve()}"]
-    control = [body[start], "set num_threads=1", *body[start + 1 : end], *lines]
+    steps = [*body[start + 1 : end], *lines]
+    if seeds is None:
+        control = [body[start], "set num_threads=1", *steps]
+    else:
+        # setseed before mc_source draws what .option seed draws in a fresh process, and destroy all
+        # restarts the plot names (ac1, op1) that a bench's own lines refer to
+        control = [body[start], "set num_threads=1"]
+        for number in seeds:
+            control += ["destroy all", f"setseed {number}", "mc_source", f"echo {MARK} {number}", *steps]
     overrides = [".param " + " ".join(f"{name}={number}" for name, number in params.items())] if params else []
     return "\n".join(top + body[:start] + list(elements) + overrides + control + body[end:]) + "\n"
 

@@ -101,7 +101,7 @@ class Context:
     passive: dict
     benches: str = "benches"
     runs: dict = field(default_factory=dict)
-    mismatch_runs: int = 0
+    mismatch_samples: int = 0
     slices: dict = field(default_factory=dict)
 
 
@@ -543,22 +543,24 @@ def mismatch(record, context, folder, workers):
         if row.samples:
             bench = row.figure.split(".")[0]
             counts[bench] = max(counts.get(bench, 0), row.samples)
-    jobs = [(corner, bench, seed) for corner in context.spec.corners for bench, count in sorted(counts.items()) for seed in range(1, count + 1)]
+    jobs = [(corner, bench, seeds) for corner in context.spec.corners for bench, count in sorted(counts.items()) for seeds in sim.chunks(range(1, count + 1))]
 
     def one(job):
-        corner, bench, seed = job
-        deck = sim.bench_deck(Path(context.benches) / f"{bench}.sp", corner, netlist, mismatch=True, seed=seed, params=bench_params(context))
+        corner, bench, seeds = job
+        deck = sim.bench_deck(Path(context.benches) / f"{bench}.sp", corner, netlist, mismatch=True, params=bench_params(context), seeds=seeds)
         names = ("vos_mv",) if bench == "offset" else BENCHES[bench]
-        return sim.figures(sim.run(deck, Path(folder) / corner.name / f"{bench}_{seed}"), names)
+        log = sim.run(deck, Path(folder) / corner.name / f"{bench}_{seeds[0]}_{seeds[-1]}")
+        return sim.sample_figures(log, seeds, names)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         printed = list(pool.map(one, jobs))
-    context.mismatch_runs += len(jobs)
+    context.mismatch_samples += sum(len(seeds) for _, _, seeds in jobs)
     found = {}
-    for (corner, bench, _), values in zip(jobs, printed):
+    for (corner, bench, _), samples in zip(jobs, printed):
         entry = found.setdefault(corner.name, {})
-        for name, value in values.items():
-            entry.setdefault(name, []).append(value)
+        for values in samples:
+            for name, value in values.items():
+                entry.setdefault(name, []).append(value)
     results = {}
     for corner, entry in found.items():
         results[corner] = {}
@@ -684,7 +686,7 @@ def run(spec, load, table_dir="build/gmid", benches="benches", runs_dir="build/s
         timings[f"mismatch{number}_s"] = time.perf_counter() - started
         rows = judged(context_, measured, mismatched)
         least = min(margin for margin, _, _, _ in rows.values())
-        say(f"size: mismatch pass {number}, {context_.mismatch_runs} runs, {timings[f'mismatch{number}_s']:.1f} s, least margin {least:.2f} ({min(rows, key=lambda name: rows[name][0])})")
+        say(f"size: mismatch pass {number}, {context_.mismatch_samples} samples, {timings[f'mismatch{number}_s']:.1f} s, least margin {least:.2f} ({min(rows, key=lambda name: rows[name][0])})")
         if least >= 1 or number == MISMATCH_PASSES:
             break
         # the model now carries what mismatch cost at each corner, and the figures that set the loop are run again
@@ -718,9 +720,9 @@ def run(spec, load, table_dir="build/gmid", benches="benches", runs_dir="build/s
         "margins": {name: {"margin": round(margin, 3), "point": point, "figure": round(value, 3)} for name, (margin, point, value, _) in rows.items()},
         "headroom_mv_below_rule": {point: round(value, 1) for point, value in headroom.items()},
         "headroom_mv_below_rule_ngspice": {point: round(found["headroom_mv"], 1) for point, found in measured.items() if found["headroom_mv"] < 1e3 * HEADROOM_V},
-        "ngspice_runs": {"deterministic": dict(context_.runs), "mismatch": context_.mismatch_runs},
+        "ngspice_runs": {"deterministic": dict(context_.runs), "mismatch_samples": context_.mismatch_samples},
     }
-    say(f"size: ngspice runs per corner {' '.join(f'{point} {count}' for point, count in context_.runs.items())}, mismatch {context_.mismatch_runs}")
+    say(f"size: ngspice runs per corner {' '.join(f'{point} {count}' for point, count in context_.runs.items())}, mismatch samples {context_.mismatch_samples}")
     return record, timings
 
 
