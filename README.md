@@ -95,7 +95,7 @@ The op deck of the check also prints VDS over vdsat of every saturated device in
 
 1. The first cut takes the current that the supply row leaves after the bias branches, gives 30 % of it to the two tails, sizes the inputs for the offset row with the Pelgrom budget and for gm/ID of 17, sets Cc from the GBW row at the slowest corner and Rz from the second stage's gm, and scans the shape of the cascode-gate diode (m16) for the most headroom of the sink and its cascode, and M9's current density against the mirror's for the best CMRR of the worst mode.
 2. A seeded local search on the model moves twelve knobs in their logarithm (input W and L, tail current and length, mirror W, sink current, M9's density against the mirror's, Cc, Rz, the shape of m16 and the gm/ID of the current sources). Lengths stay on the tables' axis. Each candidate is scored by a smooth least margin over every row at every point, a row past its limit counting four times its shortfall, and the headroom rule counts as a row of its own.
-3. Verification runs the benches `ac`, `op`, `offset` and `cmrr` on the schematic at every corner and skewed point (the offset bench at the corners only), with the bias and the load written once as parameters. Each figure is derated by the loss on extraction that the report Loss on extraction measured on the previous signed-off cell at the same point. The model is then shifted by what ngspice measured at each point, and the search runs again within a factor of 1.22 of each knob. The mismatch rows come last, at the specification's sample counts (100 offset and 30 CMRR samples at each of the 7 corners, 910 runs). The mismatch term of each CMRR mode that a pass measures is carried into the model, scaled with the input area as Pelgrom's law scales it, and after one more search ac and op run again at every point, with cmrr at the skewed points, before the second pass.
+3. Verification runs the benches `ac`, `op`, `offset` and `cmrr` on the schematic at every corner and skewed point (the offset bench at the corners only), with the bias and the load written once as parameters. Each figure is derated by the loss on extraction that the report Loss on extraction measured on the previous signed-off cell at the same point. The model is then shifted by what ngspice measured at each point, and the search runs again within a factor of 1.22 of each knob. The mismatch rows come last, at the specification's sample counts (100 offset and 30 CMRR samples at each of the 7 corners, 910 samples, ten to an ngspice process). The mismatch term of each CMRR mode that a pass measures is carried into the model, scaled with the input area as Pelgrom's law scales it, and after one more search ac and op run again at every point, with cmrr at the skewed points, before the second pass.
 
 The model is the operating point of the follower solved from the gm/ID tables (`src/ddasizer/operating.py`), the nodal model of the loops through vnp and vpn, the nodal common-mode model of each CMRR mode, the Pelgrom budget and the supply current. Its operating point carries the imbalance of the first stage. M9's VSG sets the first-stage output, M8's current at that VSD sets what the inputs must supply, and the loop moves vnp until they do, which is the systematic offset. The headroom rule (VDS at least vdsat + 50 mV for every device but the diodes) is held at every corner and skewed point, with the VDS of the input devices on the first-stage output taken from VDD - VSG(M9). The rows and the margin rule come from the specification and the plan's section Verification, and the only figures taken from the previous cell are the loss on extraction and the first estimate of the mismatch term.
 

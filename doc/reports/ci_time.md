@@ -42,7 +42,13 @@ The run `taskset -c 2-7 ddasizer size dda --spec signoff/dda.limits.toml --load 
 | search again with the mismatch, then ac and op at the corners and ac, op and cmrr at the skewed points | | 26 | -0.47 (model) |
 | mismatch pass 2 | 27.0 s | 910 | 0.13 (cmrr_d_db) |
 
-The sizer prints the mismatch runs as a running count, so its line after the second pass says 1820. Each corner took its 10 deterministic runs and each skewed point 9, as the offset bench runs only at the corners. A search on the model took 22 s against the plan's budget of 10 s for the model passes, because each of the 400 candidates solves the operating point and both loops at the four points that bind the best so far, and at all 11 points when it beats it.
+The sizer printed the mismatch runs as a running count, so its line after the second pass said 1820. Each corner took its 10 deterministic runs and each skewed point 9, as the offset bench runs only at the corners. A search on the model took 22 s against the plan's budget of 10 s for the model passes, because each of the 400 candidates solves the operating point and both loops at the four points that bind the best so far, and at all 11 points when it beats it.
+
+## Mismatch samples in one process
+
+From commit abf3e68 the sizer's mismatch passes and the check's offset samples run ten samples to an ngspice process. Each sample starts with `destroy all`, `setseed N` and `mc_source`, which re-reads the deck and draws its mismatch again, and the bench's control lines then run as they are. `setseed N` before `mc_source` draws the same sample as `.option seed=N` in a process of its own, and `destroy all` restarts the plot names that the cmrr bench reads (ac1, ac2). `tests/test_check.py` runs the offset bench at tt and the cmrr bench at ss_hot for seeds 1 to 3 both ways and holds every figure equal. A process spends about 0.15 s starting ngspice and reading the kit's models and the schematic, and each further sample about 0.03 s on the offset bench.
+
+The run `taskset -c 0-5 ddasizer size dda --spec signoff/dda.limits.toml --load 0.5p --workers 6 --out build/size/dda.json` at commit abf3e68 wrote the committed record with the same sizes byte for byte, and took 1 min 31 s on six cores while the other two were idle. Its mismatch passes took 6.7 s and 7.0 s, against 24.6 s and 27.0 s in the table above, and the record now counts 1820 mismatch samples under `mismatch_samples`. Sign-off itself still runs one ngspice process for each sample.
 
 ## Runs of the tool
 
