@@ -181,3 +181,38 @@ Findings made while the DDA was built and signed off, each with the case that sh
      - The record check holds every size to the kit's range for its device (README). M10 is 340/5 um in 34 fingers of 10 um, 5 um long against the 4 um of the bias diode M11, so that its current rises from ss_cold to fs, 125 C, 1.08 V about as little as before, and M9 is 55.2 um (report DDA attempts, section The sink within the kit's finger width).
      - ``tests/test_record.py`` holds each limit with a case just inside and just past it, and compares the limits with the kit's PCell parameters. cmrr bench over 30 samples after RC extraction: 56.2 dB at ss_cold and 57.0 dB at fs, 125 C, 1.08 V in the c mode, in the run ``signoff run signoff/dda.toml`` at commit a063061.
 
+
+Audit of the sized DDA in its uses
+----------------------------------
+
+After the sizer's first record was signed off, one reviewer worked the cell as the reference paper uses it (inverter, level shifter, follower on one input), on the schematic and after RC extraction. Its four findings are listed below with what now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 28 28 18
+
+   * - finding
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - U1
+     - critical for the integrator
+     - The inverter holds 1 % over 36.1 mV at tt, 34.6 mV at ss_hot and 28.4 mV at ss_cold against 200 mV. The tails split the pair currents when the two pairs sit 0.1 V to 0.2 V apart, and with ideal tails the range is 136 mV.
+     - A first stage of degenerated split-tail pairs into a folded cascode, set out in the design note DDA first stage for the paper's uses and under review. At ss_cold no input pair reaches 200 mV at 1.08 V, so the row is expected to stay open there.
+     - inverter bench at every corner after extraction, stretch row dyn_range_mv (28 mV at ss_cold, ``signoff run signoff/dda.toml`` at commit a89223e). The study ``doc/reports/studies/first_stage/`` gives 128 mV to 228 mV on the schematic for the new stage (run R1).
+   * - U2
+     - major
+     - M16 is drawn 0.44 um wide from tables swept at 5 um. M12 keeps 36.7 mV over vdsat at sf, 1.08 V, 125 C where the model says 53.8 mV.
+     - The op bench of the check and of the sizer's rounds prints VDS - vdsat of every saturated device, and the check holds the model against it within 10 mV. The tables at the drawn width and a cascode bias that tracks the sink are not built yet.
+     - ``make check`` with 26 listed misses on m10, m12 and m15, the record's ``headroom_mv_below_rule_ngspice``, and the own rows ``stretch:dda:headroom_mv`` and ``stretch:dda:headroom_model_mv`` of ``signoff/pending``.
+   * - U3
+     - major
+     - With ibias 10 % low GBW is 47.9 MHz at ss_hot, and 10 % high the supply is 315.5 uA at ff_hot, after extraction.
+     - Own rows with ibias at 9 uA and 11 uA. Gain, phase margin and the four CMRR modes over 30 samples at ss_hot and ss_cold gate CI. GBW and the supply are stretch rows, because the sizer does not size for the bias tolerance yet.
+     - ac, op and cmrr benches with ``at = {ibias = ["9u", "11u"]}`` in ``signoff run signoff/dda.toml`` at commit 6307647: GBW 47.65 MHz at ss_hot (9 uA) and 309.7 uA at ff_hot (11 uA), both in ``signoff/pending``, and the d mode 56.15 dB at ss_hot (11 uA) the least CMRR.
+   * - U4
+     - minor (stretch row)
+     - PSRR at 1 kHz is 49.5 dB to 50.5 dB over 30 samples at ss_hot against 50 dB, a cost of M9's higher current density.
+     - The psrr row is held without mismatch so far, and the bench joins sign-off with samples together with the new first stage.
+     - psrr bench at every corner after extraction, stretch row psrr_db (49.4 dB at ss_hot, ``signoff run signoff/dda.toml`` at commit a89223e).
