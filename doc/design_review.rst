@@ -216,3 +216,68 @@ After the sizer's first record was signed off, one reviewer worked the cell as t
      - PSRR at 1 kHz is 49.5 dB to 50.5 dB over 30 samples at ss_hot against 50 dB, a cost of M9's higher current density.
      - The psrr row is held without mismatch so far, and the bench joins sign-off with samples together with the new first stage.
      - psrr bench at every corner after extraction, stretch row psrr_db (49.4 dB at ss_hot, ``signoff run signoff/dda.toml`` at commit a89223e).
+
+Review of the first stage
+-------------------------
+
+The design note DDA first stage for the paper's uses proposed degenerated split-tail NMOS pairs into a folded cascode (candidate C of the study ``doc/reports/studies/first_stage/``). One reviewer who had no part in it worked the cases below on the schematic, with the kit's MOS mismatch and fixed seeds, and found that C does not go forward as written. The scripts and netlists of each run are kept in ``doc/reports/studies/first_stage/review/``, whose README gives the command of every figure. The second iteration of the study answers the findings, and a finding is closed only by a run of the stage that is finally built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 28 28 18
+
+   * - finding
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - F1
+     - critical
+     - CMRR with mismatch misses the binding rows. The least of 30 samples at ss_cold is 40.3 dB in the c mode, 46.4 dB (p), 45.3 dB (n) and 58.0 dB (d), and the c mode misses 55 dB at every corner and skewed point, where the present cell keeps 59.3 dB. A common step moves each tail's current through its output conductance onto both fold nodes, and the mirror's current-gain error eps turns it into an output, A_c / A_d of about 4 g_tail eps / Gm. The note had put the common-mode gain on the tails' match.
+     - Budget the CMRR with mismatch by that relation. Take the tails' common-mode current out before the mirror (a tail regulated by a replica of the input common mode), or make the mirror far more exact (eps under 0.38 % in the worst of 30 samples for 58 dB at ss_cold).
+     - Open. ``mc.py cmrr`` at the 7 corners and 4 skewed points, 30 samples. The note corrected (section CMRR and PSRR).
+   * - F2
+     - major
+     - The offset referral (dI / I) I R with I R = 0.25 V is wrong for every source. Injected currents give I_k / Gm of 0.526 V for the PMOS sources, 0.180 V for the mirror bottoms and 0.136 V for the tails at tt. Most of C's offset comes from the 2/1 um mirror bottoms, not from the PMOS sources: sixteen times their area alone takes the sigma from 8.2 mV to 3.7 mV to 4.1 mV.
+     - The offset as the root sum of (dI / I)_k I_k / Gm (R / 2 for the tails), sized with the kit's mismatch, the mirror bottoms first.
+     - Open. ``inject.py``, ``budget.py``, ``mc.py offset`` with the bottoms and the sources enlarged apart. The note corrected (section Offset budget).
+   * - F3
+     - major
+     - The 2.46 mV of the variant with larger load devices was a 30-sample figure at tt. Over 100 samples it is 2.61 mV to 3.31 mV, which misses the 3 mV row at ss_cold and ff_cold, and C itself gives 8.20 mV at ss_cold.
+     - Quote the offset over 100 samples at every corner and skewed point.
+     - Open. ``mc.py offset`` with 100 samples, ``subset.py``. The note corrected.
+   * - F4
+     - major
+     - The phase margin at ff_hot is 57.2 deg on both loops, below the margin rule's 60 deg, and 55.8 deg at the crossing ff, 1.08 V, 125 C. The fold pole follows gm19, which falls with temperature, so it comes closest to the GBW at ff_hot (3.2 times), not at ff_cold.
+     - Hold the phase margin at ff_hot and at the crossing, with the fold pole near five times the GBW at ff_hot.
+     - Open. ``review.py --benches ac`` at 11 points, ``poles.py``. The note corrected (section Gain, bandwidth and stability).
+   * - F5
+     - major
+     - The diode-side mirror cascode m21 is in triode at ff_hot (-66 mV), fs_low_hot and sf_low_hot. Its drain is the gate of m23, so VDS21 + VDS23 = VGS23, and no bias of its gate can give both devices the rule.
+     - A mirror whose diode side does not stack within one VGS, or an exemption of m21 written with its reason and held by the offset and CMRR runs.
+     - Open. ``review.py --benches op`` at 11 points, ``hand3.py``.
+   * - F6
+     - major
+     - The note listed the headroom breaches at ss_hot only. The PMOS sources keep 15 mV to 28 mV at ff_hot and at sf and fs at 1.08 V, 125 C, and m23 39 mV to 46 mV at the skewed points. At ff_hot no vcp gives both m17 and m19 the rule with C's M9, and a narrower M9 puts m22 in triode at ss_hot, so da has a window at every point.
+     - vcp from a replica of m17 and m19, da held inside its window at every corner and skewed point, and the rule held on ngspice's figures.
+     - Open. ``review.py --benches op`` at 11 points with M9 at 16.25 um to 130 um. The note corrected (section Headroom budget).
+   * - F7
+     - major
+     - shift_err_mv is 4.14 mV at ff_hot against 3 mV, and the systematic offset 4.16 mV there and 2.24 mV at ff_cold against 2 mV. da sits 0.40 V above db, and the offset moves about 9.4 mV per volt of that difference.
+     - Hold da near db across the corners, which also serves F6, or list the rows open.
+     - Open. ``review.py --benches offset,shifter`` at 11 points with the M9 variants.
+   * - F8
+     - major
+     - The note's argument that no NMOS pair reaches 200 mV of inverter range at ss_cold took the quiescent VGS. At +200 mV the low input carries 3.64 uA and its source sits at 65.6 mV. With C's own tail bias and rp, rn of 60 um the range is 200 mV at ss_cold (176 mV at tt), and of 70 um at least 200 mV at six corners.
+     - Treat the row as a trade of I R against the tails' bias over the resistor corners, searched by the sizer and checked with rppd mismatch.
+     - Open. ``run.py --limits c``, ``hand1.py``, ``review.py --benches inverter`` with the resistor variants. The note corrected.
+   * - F9
+     - minor
+     - With ibias at 11 uA the supply is 317.5 uA at ff_hot, against the own row's 300 uA, and the note's budget left that row out.
+     - The second stage gives up at least 19.2 uA at 10 uA (the 270 uA margin row) and 17.5 uA at 11 uA.
+     - Open. ``review.py --ibias 1.1e-05 --benches op``. The note corrected (section Current budget).
+   * - F10
+     - minor
+     - Figures without their run. The present cell with ideal tails gives 126 mV at tt and 120 mV at ss_cold, not 136 mV. The 37.5 MHz is a figure of R1, not R5. The sign-off cost of about 8 min rested on an inverter run time that was not measured.
+     - Each figure names its run, or is measured.
+     - ``review.py --benches inverter`` on the present cell with ideal tails. The note corrected.

@@ -1,6 +1,8 @@
 # DDA first stage for the paper's uses
 
-The signed-off DDA meets its binding rows with all four inputs at VDD/2, but the paper's inverter, level shifter, grounded resistor and integrator put its two ports at different common modes, and there its first stage fails. This note sets out the first stage that replaces it, in the terms of the plan's sections DDA and Sizing, and the present stage stays as the rival that the sizer sizes from the same specification. The figures are schematic figures without mismatch unless a sample count is named, and they come from the study `doc/reports/studies/first_stage/` (runs R1 to R9 there) on the tree of commit 2b839c4.
+The signed-off DDA meets its binding rows with all four inputs at VDD/2, but the paper's inverter, level shifter, grounded resistor and integrator put its two ports at different common modes, and there its first stage fails. This note sets out the first stage proposed to replace it (candidate C of the study `doc/reports/studies/first_stage/`), in the terms of the plan's sections DDA and Sizing, and the present stage (candidate A) stays as the rival that the sizer sizes from the same specification. The figures are schematic figures without mismatch unless a sample count is named. Those named R1 to R9 come from the study on the tree of commit 2b839c4, and those named F1 to F10 from its review (design review, section Review of the first stage), whose scripts are kept in `doc/reports/studies/first_stage/review/`.
+
+The review found that C does not go forward as written. Its CMRR with mismatch misses the binding rows by up to 15 dB, its offset sigma is 8.2 mV against 3 mV, its phase margin at ff_hot is 57.2 deg against the 60 deg of the margin rule, and a device of its mirror leaves saturation at the hot points. The sections below give C as it was studied, with each fault beside the figure that it corrects, and the study's second iteration answers them.
 
 ## What the uses ask
 
@@ -9,7 +11,7 @@ In the inverter (vpp and vnn at VDD/2, the input VDD/2 + x on vpn, the output on
 1. The two ports' transconductance differs, because they sit up to 0.1 V apart in common mode (0.2 V in the shifter and the integrator). The tails' output resistance, the body effect and the tails' headroom move each port's current.
 2. The loop gain falls when the pairs leave their linear range, sqrt(2 Ic / beta) in eq. 2-4, which is tens of mV for pairs near weak inversion.
 
-The present cell (candidate A) holds 1 % over 26 mV to 36 mV of input at the four corners of R1, and 136 mV at tt with ideal tails. The rows that the new stage serves are dyn_range_mv (at least 200 mV), inv_gain_err_pct (at most 1 %), shift_err_mv (at most 3 mV), cmir_low_v (at most 0.5 V), cmir_high_v (at least 1.0 V) and psrr_db (at least 50 dB), each at every corner, and every binding row must keep its margin.
+The present cell (candidate A) holds 1 % over 26 mV to 36 mV of input at the four corners of R1, and 126 mV at tt and 120 mV at ss_cold with ideal tails (F10). The rows that the new stage serves are dyn_range_mv (at least 200 mV), inv_gain_err_pct (at most 1 %), shift_err_mv (at most 3 mV), cmir_low_v (at most 0.5 V), cmir_high_v (at least 1.0 V) and psrr_db (at least 50 dB), each at every corner, and every binding row must keep its margin.
 
 ## Circuit
 
@@ -33,21 +35,21 @@ The inputs stay NMOS. Each input device has a tail of its own, and an rppd resis
 
 ## Headroom budget at VDD = 1.08 V
 
-At ss_cold the inputs in the study run at gm/ID 31 with a VGS of 0.337 V, so with the gate at VDD/2 the sources sit at 0.2 V and each tail keeps 83 mV over its vdsat. Every saturated device keeps the rule's 50 mV at ss_cold (the least are the mirror bottoms, 52 mV). At ss_hot the diode-side mirror cascode m21 keeps 19 mV, the PMOS sources 38 mV, m12 44 mV and m23 49 mV, so the bias of vcp and of the mirror cascodes must track temperature better than a fixed rppd drop does, and the sizer holds the rule at every corner and skewed point as it does now.
+At ss_cold the inputs in the study run at gm/ID 31 with a VGS of 0.337 V, so with the gate at VDD/2 the sources sit at 0.2 V and each tail keeps 83 mV over its vdsat. Every saturated device keeps the rule's 50 mV at ss_cold (the least are the mirror bottoms, 52 mV). At the hot points C misses the rule in several places (F5, F6). The diode-side mirror cascode m21 is in triode at ff_hot (-66 mV), fs_low_hot and sf_low_hot, and no bias of its gate can mend it, because its drain is the gate of the bottom m23, so VDS21 + VDS23 = VGS23, which would have to exceed vdsat21 + vdsat23 + 100 mV. The PMOS sources keep 15 mV to 28 mV at ff_hot and at sf and fs at 1.08 V, 125 C, and m23 39 mV to 46 mV at the skewed points. da has a window at every point: VDD - da must hold vdsat17 + vdsat19 + 100 mV, and da itself the mirror's output cascode. The mirror needs a diode side that does not stack within one VGS, vcp needs a replica of m17 and m19, and the sizer must hold the rule on ngspice's figures, which it does not do today.
 
-The inverter's range at ss_cold is set by the same headroom. For a positive input vnp falls, and the tail under m3 follows it down. Its VDS is VDD/2 - x - VGS3, and at ss_cold it meets vdsat near x = 0.11 V, where the tail's current starts to fall. The study holds 1 % up to 128 mV there, 164 mV with tails at L = 10 um biased at a third of the density, and the whole sweep of 300 mV with ideal tails (R2). An NMOS pair cannot reach 200 mV at ss_cold: the source of the low input would sit 3 mV above vss (0.34 V of gate less 0.337 V of VGS). A PMOS pair meets the same wall at the other end (0.74 V of gate plus 0.47 V of VSG is above VDD), and complementary pairs draw the two ports' transconductance from different pairs, which do not match to 1 %. The row dyn_range_mv is therefore expected to stay open at ss_cold with its best figure, and to hold at the other corners (224 mV at ss_hot, 228 mV at tt, 208 mV at ff_cold in R1).
+The inverter's range at ss_cold is set by the same headroom. For a positive input vnp falls, and the tail under m3 follows it down. The study holds 1 % up to 128 mV there, 164 mV with tails at L = 10 um biased at a third of the density, and the whole sweep of 300 mV with ideal tails (R2). The note first took the quiescent VGS3 to argue that no NMOS pair reaches 200 mV at ss_cold. At +200 mV, however, m3 carries only 3.64 uA at a lower VSB, and its source (the tail's VDS) sits at 65.6 mV. A MOS tail needs about 4.4 Ut, 89 mV at -40 C, to hold its current within 1.2 %, so the row is a trade of I R against the tails' bias and the resistor's corners, not a wall. With C's own tail bias and rp, rn of 60 um the range is 200 mV at ss_cold (176 mV at tt), and with 70 um it is at least 200 mV at six corners and 182 mV at ss_cold (F8). A PMOS pair has no such room at the other end (0.74 V of gate plus about 0.41 V of VSG is above VDD), and complementary pairs draw the two ports' transconductance from different pairs, which do not match to 1 %.
 
 ## Gain, bandwidth and stability
 
-The pair's transconductance is gm / (1 + (gm + gmb) R / 2), about 70 uS against gm of 311 uS at tt, and it follows R, so GBW follows the rppd sheet resistance and Cc rather than the bias. The folded first stage has the gain of a cascode, 75 dB to 81 dB in all (R1), so the gain row has a wide margin. The loops that count are still those through vnp and vpn, which now both pass the mirror of the folded stage and its pole on the diode side. The fold nodes carry the input drains, the PMOS sources and the cascodes' sources, and their pole must stay above three times the GBW at ff_cold.
+The pair's transconductance is gm / (1 + (gm + gmb) R / 2), about 71 uS against gm of 311 uS at tt, and it follows R, so GBW follows the rppd sheet resistance and Cc rather than the bias (52.4 MHz, 53.8 MHz and 54.8 MHz at ss_hot with ibias at 9 uA, 10 uA and 11 uA). The folded first stage has the gain of a cascode, 75 dB to 81 dB in all (R1), so the gain row has a wide margin. The loops that count are still those through vnp and vpn, which now both pass the mirror of the folded stage and its pole on the diode side. The fold nodes carry the input drains, the PMOS sources and the cascodes' sources. Their pole follows gm19, which falls with temperature, so it is closest to the GBW at ff_hot (226 MHz against 71.5 MHz, 3.2 times), not at ff_cold, and the phase margin there is 57.2 deg on both loops against the margin rule's 60 deg (55.8 deg at the crossing ff, 1.08 V, 125 C, F4). The fold pole is wanted near five times the GBW at ff_hot.
 
 ## Offset budget
 
-Every current error on the fold nodes or in the mirror is referred to the input through the pair's transconductance, so with a linear range V = I R the offset is about (dI / I) V. For 2.7 mV of offset sigma (the margin rule's figure of the 3 mV row) at V = 0.25 V, the combined current error of the tails, the PMOS sources and the mirror must stay near 1 % sigma. The study's C gives 7.97 mV at tt over 30 samples, because the PMOS sources run at gm/ID 14.5 (dI / I = gm/ID sigma(VT)). Four times the area on the sources and sixteen times on the mirror bottoms gave 2.46 mV, but the larger gates took GBW at ss_hot to 37.5 MHz (R5). The sizer must therefore size the current sources at low gm/ID and with area from the offset row, and Cc and the fold pole from the loops, as one trade. The tails are bounded the other way, because their vdsat sets the range, so their area comes from the offset row alone.
+Every current error on the fold nodes or in the mirror is referred to the input through the pair's transconductance, each with its own current: the offset is the root sum of (dI / I)k Ik / Gm over the current sources, with R / 2 in place of 1 / Gm for the tails (F2). At tt Ik / Gm is 0.526 V for the PMOS sources, which carry 37.6 uA, 0.180 V for the mirror bottoms and 0.136 V for the tails, and at ss_hot 0.613 V, 0.204 V and 0.156 V. The study's C gives 8.20 mV over 100 samples at ss_cold, most of it from the 2/1 um mirror bottoms (sigma(dI / I) of 3.6 % to 4.6 % in the kit). With sixteen times their area it falls to 3.7 mV to 4.1 mV. Four times the area on the PMOS sources as well gives 2.61 mV to 3.31 mV over 100 samples (F3), which misses the 3 mV row at ss_cold and ff_cold, and the larger gates took GBW at ss_hot to 37.5 MHz (R1). For the margin rule's 2.7 mV, with 1.23 mV from the four inputs, each pair of current sources may give about 1.2 mV, which asks about 0.2 % of the PMOS sources, 0.6 % of the mirror bottoms and 0.8 % of each tail pair at ss_hot. The sizer must therefore size the current sources at low gm/ID and with area from the offset row, and Cc and the fold pole from the loops, as one trade.
 
 ## CMRR and PSRR
 
-A common step moves both ports' sources, and with split tails each tail's output conductance moves its own device's current. The two halves of each pair see the same step, so the common-mode gain is set by the match of the tails and of the folded branches, not by a cancellation against M9's density as now. The study gives 61.2 dB in the c mode at ss_cold without mismatch (R1), short of the margin row's 58 dB only after mismatch, which the sizer's passes measure. The PMOS sources hang on VDD through pb, whose diode m14 follows VDD only in part, and C gives 40.9 dB of PSRR at ss_hot against 50 dB (R6). The psrr row is expected open until pb follows VDD (a source of pb from the supply or a cascoded fold source).
+A common step moves every tail's current through its output conductance, and the four currents land on the two fold nodes alike. The mirror's current-gain error eps then turns them into an output, so A_c / A_d is about 4 g_tail eps / Gm, and the p and n modes carry half of it (F1). Without mismatch eps is 0.27 % and the c mode is 61.2 dB at ss_cold (R1). With mismatch eps reaches about 3 %, and the least of 30 samples is 40.3 dB (c), 46.4 dB (p), 45.3 dB (n) and 58.0 dB (d) at ss_cold, and the c mode misses 55 dB at every corner and skewed point, where A keeps 59.3 dB. For 58 dB at ss_cold eps must stay under 0.38 % in the worst of 30 samples. The common-mode current of the tails must therefore be taken out before the mirror (a tail regulated against the input common mode by a replica), or the mirror made far more exact, and the CMRR rows are the first budget of the stage. The PMOS sources hang on VDD through pb, whose diode m14 follows VDD only in part, and C gives 40.9 dB of PSRR at ss_hot against 50 dB (R6). The psrr row is expected open until pb follows VDD (a source of pb from the supply or a cascoded fold source).
 
 ## Noise
 
@@ -64,7 +66,7 @@ The same 1/Gm refers the current noise of the PMOS sources, the mirror and the t
 | PMOS sources (four inputs and two folded branches) | 75.1 uA | 80.6 uA |
 | total | 263.7 uA | 289.2 uA |
 
-The supply row leaves 10.8 uA at ff_hot, and its margin row (270 uA) is not met, as it is not met now. The second stage's share is the place to find current, because the folded stage's gain lets M9 run at a lower current for the same phase margin.
+The supply row leaves 10.8 uA at ff_hot, and its margin row (270 uA) is not met, as it is not met now. With ibias at 11 uA the supply is 317.5 uA at ff_hot (F9), against the own row's 300 uA. The second stage's share is the place to find current (at least 19.2 uA at 10 uA for the margin row), because the folded stage's gain lets M9 run at a lower current for the same phase margin. M9's width also sets da, and with it the systematic offset: da sits 0.40 V above db at ff_hot, and the offset moves about 9.4 mV per volt of that difference, so vos_sys is 4.16 mV and the shifter errs by 4.14 mV there (F7). da must be held near db across the corners, inside its headroom window.
 
 ## Sizing
 
@@ -72,13 +74,13 @@ The sizer sizes both first stages from the same specification. For the new one i
 
 ## Sign-off
 
-The inverter, shifter and psrr benches join sign-off with 30 mismatch samples at every corner, 630 runs after extraction, and rppd mismatch must be drawn in them, because the inverter's gain error rests on rp against rn. Sign-off's spec stage took 1531 s on two cores at commit f9e7f24 (README, section Use), nearly all of it in its 1857 mismatch samples, one ngspice process each. The three benches would add about 8 min there if an inverter sweep after extraction takes about 2.5 s, which the integrator and the BOR must leave room for.
+The inverter, shifter and psrr benches join sign-off with 30 mismatch samples at every corner, 630 runs after extraction, and rppd mismatch must be drawn in them, because the inverter's gain error rests on rp against rn. Sign-off's spec stage took 1531 s on two cores at commit f9e7f24 (README, section Use), nearly all of it in its 1857 mismatch samples, one ngspice process each. What the three benches add has not been measured after extraction. A schematic inverter run takes 0.66 s (F10), and the cost must be measured before the rows are written, because the integrator and the BOR must fit beside them.
 
 ## Rows expected open
 
 | row | why |
 |---|---|
-| dyn_range_mv at ss_cold | the tail under the falling input leaves saturation near 0.11 V of input, and no input pair reaches 0.2 V at 1.08 V and -40 C |
+| dyn_range_mv at ss_cold and at tt | I R that reaches 200 mV at ss_cold leaves tt and sf near 176 mV, and the other way round (F8), so the sizer must find the resistor that holds every corner, with rppd mismatch |
 | noise_nv | current noise of the sources referred through a fifth of the present transconductance |
 | psrr_db | pb follows VDD only in part |
 | swing_low_v, swing_high_v | the output stage, a separate piece of work |
