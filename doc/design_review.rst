@@ -29,7 +29,7 @@ The design review of the architecture made twelve findings before any design wor
      - major
      - A1 <= gm1/(2 gds1) is about 20 dB at ss_hot, so 27 dB per stage is out of reach, and a long M9 puts the second pole below GBW.
      - Cascoded M10 with its bias made on chip, a short M9, a first stage of about 20 dB, gain checked at every hot corner.
-     - ac bench at ss_hot and ff_hot after extraction, and gain_db_skew_low at fs and sf, 1.08 V, 125 C. The sizer holds gain at every corner and skewed point (55.2 dB at ss_hot after extraction on the sized record of commit bd17b2e). The crossing ff, 125 C, 1.08 V is open.
+     - ac bench at ss_hot and ff_hot after extraction, and gain_db_skew_low at fs and sf, 1.08 V, 125 C. The sizer holds gain at every corner and skewed point (55.2 dB at ss_hot after extraction on the sized record of commit bd17b2e). At the crossing ff, 125 C, 1.08 V the gain is 55.50 dB after extraction (``signoff sim signoff/crossings.toml ac`` at commit 1c3acec, report Crossings).
    * - R4
      - critical for the BOR
      - An inverter whose input sits at vss drives its output high, so bor_n rises with VDD before the reference starts and releases reset in a dip.
