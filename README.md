@@ -30,18 +30,18 @@ make        # installs the package in build/venv, builds the tables, sizes the D
 make test   # runs the stages below
 ```
 
-Both commands set up a fresh clone by themselves. They need Python 3.11 with `venv`, and the packages of `pyproject.toml` (numpy, scipy, klayout, matplotlib and pytest) come from PyPI. `.ci/run` installs what CI needs and calls `make test`. `make test` runs its stages in the order below, prints the time of each and stops at the first that fails. The times are a benchmark, not a test. They come from the run `git clone . /tmp/x && cd /tmp/x && HOME=EMPTY taskset -c 0,1 bash .ci/run` at commit f9e7f24 on two cores of this machine with nothing else on them, which took 43 min 7 s and ended green. The report CI time gives where the time of sign-off and of the sizer goes, and what the benches' node sets and tolerance changed.
+Both commands set up a fresh clone by themselves. They need Python 3.11 with `venv`, and the packages of `pyproject.toml` (numpy, scipy, klayout, matplotlib and pytest) come from PyPI. `.ci/run` installs what CI needs and calls `make test`. `make test` runs its stages in the order below, prints the time of each and stops at the first that fails. The times are a benchmark, not a test. They come from the run `git clone . /tmp/x && cd /tmp/x && HOME=EMPTY taskset -c 0,1 bash .ci/run` at commit 943794c on two cores of this machine, which took 32 min 18 s and ended green while studies ran on the other six cores. The same run at commit f9e7f24, with nothing else on the machine, took 43 min 7 s, before the sizer and the check ran ten mismatch samples to an ngspice process. The report CI time gives where the time of sign-off and of the sizer goes, and what the benches' node sets and tolerance changed.
 
 | stage | runs | time on 2 cores |
 |---|---|---|
-| install | the package in `build/venv` | 19 s |
-| tables | `ddasizer tables` | 136 s |
-| unit | pytest | 114 s |
-| check | `ddasizer check dda --listed tests/cases/check_misses.toml` | 35 s |
-| size | the sizer on the specification, compared byte for byte with `designs/dda.json` | 278 s |
-| cases | the 1 pF point of our own, which must end with its listed miss | 344 s |
+| install | the package in `build/venv` | 20 s |
+| tables | `ddasizer tables` | 119 s |
+| unit | pytest | 89 s |
+| check | `ddasizer check dda --listed tests/cases/check_misses.toml` | 13 s |
+| size | the sizer on the specification, compared byte for byte with `designs/dda.json` | 90 s |
+| cases | the 1 pF point of our own, which must end with its listed miss | 128 s |
 | layouts, centroid, rules | every layout from its record, `ddasizer centroid`, `make rules` | 5 s |
-| signoff | `signoff run` on every design, then the pending list | 1654 s, of which spec 1531 s and faults 123 s |
+| signoff | `signoff run` on every design, then the pending list | 1471 s, of which spec 1421 s and faults 50 s |
 | datasheets | `ddasizer datasheet dda --check` | 0 s |
 
 ## Layout
@@ -183,7 +183,7 @@ Each miss below is held by a list or a run so that it stays true, and each has i
 | the 1 pF point of our own | `tests/cases/dda_1pf.misses`, `make cases` | cmrr_d_db 54.79 dB at ss_hot, derated, against 55 | two mismatch passes do not reach it (report Sizing) |
 | the points at 60 uA and 600 uA of our own | runs outside CI (report Sizing) | idd_ua 60.66 uA at ff_hot against 60, and cmrr_p_db 53.68 dB at ss_hot against 55 | the first cut fills the supply row's budget, and a first cut from the rows lost the DDA itself (report Sizing) |
 | the low-power point of our own | a run outside CI (report Sizing) | cmrr_d_db 49.87 dB at ss_cold, derated, against 55 | at 130 uA the sizer takes the p, c and d modes only to 49.9 dB to 52.0 dB, and CI holds the 1 pF point instead |
-| CI's time for the DDA | the stage times (section Use) | 43 min on 2 cores against 30 min | sign-off simulates 1857 mismatch samples after extraction, one process each (report CI time) |
+| CI's time for the DDA | the stage times (section Use) | 32 min 18 s on 2 cores against 30 min | sign-off simulates 1977 mismatch samples after extraction, one process each (report CI time) |
 | the model passes | the sizer's printed times | 22.2 s a search (`ddasizer size` at commit b23e74c) against the plan's 10 s | every candidate solves the operating point and both loops at four points and, when it beats the best, at all 11 (report CI time) |
 
 ## Folders

@@ -1,10 +1,10 @@
 # CI time
 
-The DDA is the only design so far, and its share of `make test` is held against 30 min on two cores, which would leave the integrator and the BOR room within CI's 60 min. The run `git clone . /tmp/x && cd /tmp/x && HOME=EMPTY taskset -c 0,1 bash .ci/run` at commit f9e7f24, on two cores of this machine with nothing else on them, took 43 min 7 s and ended green. The README, section Use, gives the time of each stage of that run. The DDA's share is the whole 43 min.
+The DDA is the only design so far, and its share of `make test` is held against 30 min on two cores, which would leave the integrator and the BOR room within CI's 60 min. The run `git clone . /tmp/x && cd /tmp/x && HOME=EMPTY taskset -c 0,1 bash .ci/run` at commit f9e7f24, on two cores of this machine with nothing else on them, took 43 min 7 s and ended green. The same run at commit 943794c, with ten mismatch samples to an ngspice process in the sizer and the check (section Mismatch samples in one process) and the own rows at ibias 9 uA and 11 uA added to sign-off, took 32 min 18 s and ended green, while studies ran on the other six cores. The README, section Use, gives the time of each stage of that run. Its stages took 20 s (install), 119 s (tables), 89 s (unit), 13 s (check), 90 s (size), 128 s (cases), 5 s (layouts, centroid and rules) and 1471 s (sign-off, of which spec 1421 s and faults 50 s), against 19 s, 136 s, 114 s, 35 s, 278 s, 344 s, 5 s and 1654 s at commit f9e7f24. The DDA's share is the whole run.
 
 ## Where sign-off's time goes
 
-Sign-off took 1654 s of that run, of which the spec stage took 1531 s and the faults 123 s. It runs each of its 1857 mismatch samples in an ngspice process of its own. On the extracted cell (262 transistors, 1864 resistors) a process spends about 0.6 s reading and expanding the netlist before its first analysis, which makes about 1100 s of the 3060 s of processor time of the spec stage.
+Sign-off took 1654 s of the run at commit f9e7f24, of which the spec stage took 1531 s and the faults 123 s. It runs each of its 1857 mismatch samples (1977 since the rows at ibias 9 uA and 11 uA) in an ngspice process of its own. On the extracted cell (262 transistors, 1864 resistors) a process spends about 0.6 s reading and expanding the netlist before its first analysis, which makes about 1100 s of the 3060 s of processor time of the spec stage.
 
 The benches' node sets and the cmrr bench's three analyses (commit bd7c403) cut the spec stage from 2987 s at commit 2365595 to the 1531 s above.
 
