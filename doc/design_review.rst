@@ -234,7 +234,7 @@ The design note DDA first stage for the paper's uses proposed degenerated split-
    * - F1
      - critical
      - CMRR with mismatch misses the binding rows. The least of 30 samples at ss_cold is 40.3 dB in the c mode, 46.4 dB (p), 45.3 dB (n) and 58.0 dB (d), and the c mode misses 55 dB at every corner and skewed point, where the present cell keeps 59.3 dB. A common step moves each tail's current through its output conductance onto both fold nodes, and the mirror's current-gain error eps turns it into an output, A_c / A_d of about 4 g_tail eps / Gm. The note had put the common-mode gain on the tails' match.
-     - Budget the CMRR with mismatch by that relation. Take the tails' common-mode current out before the mirror (a tail regulated by a replica of the input common mode), or make the mirror far more exact (eps under 0.38 % in the worst of 30 samples for 58 dB at ss_cold).
+     - Budget the CMRR with mismatch by that relation. Take the tails' common-mode current out before the mirror (a tail regulated by a replica of the input common mode), or make the mirror far more exact (eps under 0.39 % in the worst of 30 samples for 58 dB at ss_cold).
      - Open. ``mc.py cmrr`` at the 7 corners and 4 skewed points, 30 samples. The note corrected (section CMRR and PSRR).
    * - F2
      - major

@@ -49,7 +49,7 @@ Every current error on the fold nodes or in the mirror is referred to the input 
 
 ## CMRR and PSRR
 
-A common step moves every tail's current through its output conductance, and the four currents land on the two fold nodes alike. The mirror's current-gain error eps then turns them into an output, so A_c / A_d is about 4 g_tail eps / Gm, and the p and n modes carry half of it (F1). Without mismatch eps is 0.27 % and the c mode is 61.2 dB at ss_cold (R1). With mismatch eps reaches about 3 %, and the least of 30 samples is 40.3 dB (c), 46.4 dB (p), 45.3 dB (n) and 58.0 dB (d) at ss_cold, and the c mode misses 55 dB at every corner and skewed point, where A keeps 59.3 dB. For 58 dB at ss_cold eps must stay under 0.38 % in the worst of 30 samples. The common-mode current of the tails must therefore be taken out before the mirror (a tail regulated against the input common mode by a replica), or the mirror made far more exact, and the CMRR rows are the first budget of the stage. The PMOS sources hang on VDD through pb, whose diode m14 follows VDD only in part, and C gives 40.9 dB of PSRR at ss_hot against 50 dB (R6). The psrr row is expected open until pb follows VDD (a source of pb from the supply or a cascoded fold source).
+A common step moves every tail's current through its output conductance, and the four currents land on the two fold nodes alike. The mirror's current-gain error eps then turns them into an output, so A_c / A_d is about 4 g_tail eps / Gm, and the p and n modes carry half of it (F1). Without mismatch eps is 0.27 % and the c mode is 61.2 dB at ss_cold (R1). With mismatch eps reaches about 3 %, and the least of 30 samples is 40.3 dB (c), 46.4 dB (p), 45.3 dB (n) and 58.0 dB (d) at ss_cold, and the c mode misses 55 dB at every corner and skewed point, where A keeps 59.3 dB. For 58 dB at ss_cold eps must stay under 0.39 % in the worst of 30 samples. The common-mode current of the tails must therefore be taken out before the mirror (a tail regulated against the input common mode by a replica), or the mirror made far more exact, and the CMRR rows are the first budget of the stage. The PMOS sources hang on VDD through pb, whose diode m14 follows VDD only in part, and C gives 40.9 dB of PSRR at ss_hot against 50 dB (R6). The psrr row is expected open until pb follows VDD (a source of pb from the supply or a cascoded fold source).
 
 ## Noise
 
