@@ -84,6 +84,10 @@ def test_samples_are_read_in_order_and_a_missing_one_fails():
     with pytest.raises(sim.SimulationError, match="no value for vos_mv"):
         sim.sample_figures(f"{sim.MARK} 1\nvos_mv = fast\n", (1,), ["vos_mv"])
     assert sim.chunks(range(1, 24)) == [tuple(range(1, 11)), tuple(range(11, 21)), (21, 22, 23)]
+    tt = next(corner for corner in sim.corners() if corner.name == "tt")
+    for options in ({"mismatch": True, "seed": 3}, {"mismatch": False}):
+        with pytest.raises(sim.SimulationError, match="several mismatch samples"):
+            sim.bench_deck("benches/offset.sp", tt, "cells/dda.spice", seeds=(1, 2), **options)
 
 
 def test_failing_deck_fails(tmp_path):

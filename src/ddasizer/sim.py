@@ -130,6 +130,9 @@ def bench_deck(path, corner, netlist, lines=(), mismatch=False, seed=None, eleme
     params are written after the bench's own .param lines, which they override. With seeds, the control block
     runs once for each mismatch sample, after a line that names it (sample_figures splits the log there).
     """
+    if seeds is not None and (seed is not None or not mismatch):
+        # mc_source reads the deck again, so an .option seed in it would draw the same sample each time
+        raise SimulationError("several mismatch samples need mismatch and no seed of their own")
     path = Path(path)
     title, *body = read_bench(path).splitlines()
     if not title.strip() or title.lstrip().startswith(("*", ".", "+")):
