@@ -321,7 +321,7 @@ A takes 258.7 uA at tt and 282.8 uA at ff_hot (E4).
 
 ### The inverter's range and rppd mismatch
 
-`ddasizer.sim`'s header loads `.lib cornerRES.lib res_CORNER` without mismatch, while sign-off's models load `res_CORNER_mismatch` (read in `/opt/signoff/signoff/spice.py`, function `models`), so neither the sizer nor this study's mismatch runs draw rppd mismatch unless asked. The kit's rppd section sets 1.5 % for the sheet resistance and 10 nm for W and L (`resistors_mod_mismatch.lib`, smm_rsh, smm_w and smm_l). With it (`rppd=mismatch`, E8) E's inverter error over 30 samples rises from 0.081 % to 0.575 % at ss_cold and from 0.069 % to 0.539 % at tt, and the least range of 30 samples falls from 238 mV to 202 mV at tt, from 198 mV to 182 mV at ss_hot and from 224 mV to 192 mV at ff_cold. The match of rp against rn sets most of the inverter's error, so their area belongs to the row. A's inverter has no resistor in its path, and its 30 samples give 6 mV to 24 mV of range with or without it.
+`ddasizer.sim`'s header loads `.lib cornerRES.lib res_CORNER` without mismatch, while the decks that sign-off runs load `res_CORNER_mismatch` (the header of each `run.sp` under `build/signoff/dda/spec/`), so neither the sizer nor this study's mismatch runs draw rppd mismatch unless asked. The kit's rppd section sets 1.5 % for the sheet resistance and 10 nm for W and L (`resistors_mod_mismatch.lib`, smm_rsh, smm_w and smm_l). With it (`rppd=mismatch`, E8) E's inverter error over 30 samples rises from 0.081 % to 0.575 % at ss_cold and from 0.069 % to 0.539 % at tt, and the least range of 30 samples falls from 238 mV to 202 mV at tt, from 198 mV to 182 mV at ss_hot and from 224 mV to 192 mV at ff_cold. The match of rp against rn sets most of the inverter's error, so their area belongs to the row. A's inverter has no resistor in its path, and its 30 samples give 6 mV to 24 mV of range with or without it.
 
 At ss_cold E's range ends where the tail under the falling input leaves saturation, as C's does. Shorter R and tails at lower density move that point (E12): `candidate_e_range.spice` gives 168 mV at ss_cold, 196 mV at fs_low_cold and 216 mV or more at the other nine points, with CMRR 64.4 dB (c) at ss_cold and offset 2.11 mV at ss_cold. It costs the headroom rule (m22 41 mV at ss_hot and fs_low_hot, m19 46 mV at ff_hot) and spreads GBW from 69.5 MHz to 153 MHz, because the larger tails put more capacitance on the source nodes. A variant with R of 66 um and the same tails gave 224 mV at ss_cold with the mirror bottoms 30 mV over vdsat there (scratch run, not kept). No NMOS pair in this study has reached 200 mV at ss_cold with every device inside the rule.
 
