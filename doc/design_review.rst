@@ -281,3 +281,53 @@ The design note DDA first stage for the paper's uses proposed degenerated split-
      - Figures without their run. The present cell with ideal tails gives 126 mV at tt and 120 mV at ss_cold, not 136 mV. The 37.5 MHz is a figure of R1, not R5. The sign-off cost of about 8 min rested on an inverter run time that was not measured.
      - Each figure names its run, or is measured.
      - ``review.py --benches inverter`` on the present cell with ideal tails. The note corrected.
+
+Review of candidate E
+---------------------
+
+The design note was written anew around candidate E, the second iteration of the study, which answers F1 to F10 on the schematic. A second reviewer who had no part in it worked the note through the study's netlists and found that E does not go forward either. The scripts and netlists of each run are kept in ``doc/reports/studies/first_stage/review_e/``, whose README gives the command of every figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 28 28 18
+
+   * - finding
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by
+   * - G1
+     - major
+     - The headroom rule fails off the transistors' passive corner, because the drop across rc from db to nm follows the rppd sheet resistance while the VGS it is set against does not: m24 21 mV and m23 24 mV with ss transistors and bcs passives at 1.08 V, -40 C, and m24 37 mV at ss_cold with typical passives.
+     - A drop from db to nm that tracks a VGS (a MOS level shift, or a replica of m21 over m23), and the passive crossings run in the study and in the sizer's headroom check.
+     - Open. ``review.py`` at the passive crossings (op, ac, inverter, offset).
+   * - G2
+     - major
+     - With rppd mismatch the offset sigma at ss_cold is 2.61 mV over seeds 1 to 100, 2.86 mV over seeds 101 to 200 and 2.74 mV over all 200, so the margin row (2.7 mV) is not held. The note's 0.09 mV of margin was below the sampling error of a 100-sample sigma. Drawing rppd mismatch also changes every MOS sample, so the rise can't yet be put on one resistor.
+     - Size for about 2.4 mV, and find the resistor behind the rise by setting mm_ok=0 on one at a time.
+     - Open. ``mc.py offset`` at ss_cold over 200 samples with and without rppd mismatch, and with mm_ok=0 on rp, rn and rc.
+   * - G3
+     - major
+     - GBW and phase margin lean on the capacitance of the source nodes s1 to s4, which the layout will set: 100 fF on each gives 63.3 deg at ff_hot and 150 MHz at ff_cold, and 300 fF gives 14.0 deg at ff_cold. The zero that this capacitance makes across R carries part of E's margin.
+     - Set the zero with a drawn capacitor across rp and rn, or a split R, so that the wiring is a small share of it, and bound the s-node capacitance in the ac bench.
+     - Open. ``review.py --benches ac`` with 30 fF, 100 fF and 300 fF on each source node.
+   * - G4
+     - major
+     - The loop is not one-pole below the crossover. The mirror's doublet at 3 MHz to 4 MHz halves the loop gain there: at ss_hot |L| f is 40.8 MHz at 0.1 MHz and 25.4 MHz at 5 MHz, against a GBW of 55.1 MHz that the source-node zero lifts back. The integrator's check at 10 w0 and 30 w0 takes GB from the simulated GBW and would be off by an estimated 0.5 dB and 3.5 dB against its 0.3 dB and 1 dB.
+     - The mirror's pole above the crossover (bottoms with less gate, or nm driven from a low-impedance node), or GB for E(s) taken from |L| f at the check frequency.
+     - Open. |L| f from the ac bench's ``loop_vnp.txt`` at tt, ss_hot, ff_hot and ss_cold.
+   * - G5
+     - major
+     - A 10 mV step settles to 0.1 % in 196 ns to 311 ns with a 45 ns tail, where a one-pole loop at 74 MHz would take about 15 ns, and a 0.4 V step at ss_cold overshoots 61 % rising and 57 % falling. The tran bench's fall figure of 0.6 V/us is the edge spike at tt, which falls 155 mV within 1.6 ns of its peak.
+     - Mend G4, which removes the slow tail, and trace the edge spike with ideal tails at ss_cold.
+     - Open. ``settle.py`` with 10 mV and 0.4 V steps at tt, ss_cold, ss_hot and ff_hot.
+   * - G6
+     - minor
+     - The note's bound on the range at ss_cold (4.4 Ut for a tail in weak inversion) does not describe E's tails, which run in moderate inversion: at the 1 % point the upper tail device has 84 mV of VDS against 104 mV of vdsat and the tail current is down 3.5 %. Shorter R alone (55 um) reaches 204 mV at ss_cold, but costs the phase margin (51.8 deg at ff_hot) and the range at tt and sf, 1.08 V, -40 C.
+     - The row restated as limited by the tails' output conductance at low VDS, traded against the phase margin.
+     - Open. ``tails.py``, ``hand_tail.py`` and ``review.py`` with rp and rn at 45 um, 55 um and 66 um.
+   * - G7
+     - minor
+     - The offset budget leaves out the sinks m38 and m40 that set the balance of da against db, about 0.17 mV by hand at ss_cold.
+     - Add them and the rppd term to the budget.
+     - Open. The budget script of the study.

@@ -2,7 +2,7 @@
 
 The signed-off DDA meets its binding rows with all four inputs at VDD/2, but the paper's inverter, level shifter, grounded resistor and integrator put its two ports at different common modes, and there its first stage fails. This note sets out the first stage proposed to replace it, candidate E of the study `doc/reports/studies/first_stage/`, in the terms of the plan's sections DDA and Sizing. The present stage (candidate A) stays as the rival that the sizer sizes from the same specification. Every figure is a schematic figure. CMRR is the least of 30 samples and the offset the sigma of 100, with the kit's MOS mismatch, and rppd mismatch where it is named. Runs E1 to E13 are those of the study's section Second iteration, on the tree of commit 1c3acec.
 
-The first proposal, candidate C, was reviewed and did not go forward. Its CMRR with mismatch missed the binding rows by up to 15 dB, its offset sigma was 8.2 mV, its phase margin at ff_hot 57.2 deg, and a cascode of its mirror left saturation at the hot points (design review, section Review of the first stage, F1 to F10). E answers each of those findings on the schematic. It has not been reviewed yet, and nothing of it is drawn, extracted or known to the sizer.
+The first proposal, candidate C, was reviewed and did not go forward. Its CMRR with mismatch missed the binding rows by up to 15 dB, its offset sigma was 8.2 mV, its phase margin at ff_hot 57.2 deg, and a cascode of its mirror left saturation at the hot points (design review, section Review of the first stage, F1 to F10). E answers each of those findings on the schematic, and its own review (section Review of candidate E, G1 to G7) found that it does not go forward either: the mirror's doublet at 3 MHz to 4 MHz halves the loop gain below the crossover and slows the settling, the phase margin leans on the parasitic capacitance of the source nodes, the headroom rule fails with bcs passives, and the offset margin row fails with rppd mismatch over 200 samples. The sections below give E as it stands, and the study's third iteration takes up the review. Nothing of it is drawn, extracted or known to the sizer.
 
 ## What the uses ask
 
