@@ -155,7 +155,7 @@ The run `signoff run signoff/dda.toml` on the sized record with the layout of co
 
 The own rows with ibias at 9 uA and 11 uA, measured by the run `signoff run signoff/dda.toml` at commit 6307647 (SIGNOFF PASS, 34 of 34 spec items), hold the gain (54.9 dB at ss_hot, 11 uA), the phase margin (64.3 deg at ff_cold, 9 uA) and the four CMRR modes over 30 samples at ss_hot and ss_cold (least 56.1 dB, the d mode at ss_hot, 11 uA). GBW (47.7 MHz at ss_hot, 9 uA) and the supply (309.7 uA at ff_hot, 11 uA) miss and are stretch rows, because the sizer does not size for the bias tolerance yet.
 
-The open rows stand in `signoff/pending` with these figures. The common-mode range, the inverter's dynamic range and the shifter's error are the weaknesses of the first stage that the plan's rival first stage takes up. The design note DDA first stage for the paper's uses (`doc/first_stage.md`) sets out the candidate of the study `doc/reports/studies/first_stage/` and its review, which found it short of the binding CMRR and offset rows (design review, section Review of the first stage). The report Crossings runs the cell at the crossings of the ranges that CI leaves out, where every binding row holds. The swing is lost to the output stage's own output resistance well inside its saturation limits. Six of the nine margin rows are met and gate CI. The other three (GBW, supply current and the d mode) are stretch rows of `signoff/dda.toml` and stand in `signoff/pending` with their best figures, because the sizer stopped at its budget with the d mode 0.13 margins over its limit. The four CMRR rows at VDD/2 +- 50 mV are met by this record and gate CI, although the sizer does not hold them, and the d mode holds its row by only 0.3 dB.
+The open rows stand in `signoff/pending` with these figures. The common-mode range, the inverter's dynamic range and the shifter's error are the weaknesses of the first stage that the plan's rival first stage takes up. The design note DDA first stage for the paper's uses (`doc/first_stage.md`) sets out the candidates of the study `doc/reports/studies/first_stage/`, degenerated split-tail pairs into a folded cascode, and two reviews found the first short of the binding CMRR and offset rows and the second of a one-pole loop and of headroom with bcs passives (design review, sections Review of the first stage and Review of candidate E). The report Crossings runs the cell at the crossings of the ranges that CI leaves out, where every binding row holds. The swing is lost to the output stage's own output resistance well inside its saturation limits. Six of the nine margin rows are met and gate CI. The other three (GBW, supply current and the d mode) are stretch rows of `signoff/dda.toml` and stand in `signoff/pending` with their best figures, because the sizer stopped at its budget with the d mode 0.13 margins over its limit. The four CMRR rows at VDD/2 +- 50 mV are met by this record and gate CI, although the sizer does not hold them, and the d mode holds its row by only 0.3 dB.
 
 The CMRR rows rely on M9 running at a higher current density than the mirror (1.26 times in the sizer's terms), which cancels most of the systematic common-mode gain and costs the systematic offset. The record's inputs are 42.92/1.5 um, its tails 98/6 um mirrored from a 28.59/6 um diode, its mirror 33.56/0.35 um, M9 126.49/0.35 um, and its sink 362.4/4 um in fingers of about 5 um. The report DDA attempts gives the records tuned on the benches before the sizer, the figures of the sizer's first record and the floorplans of this one, and the reports CMRR without and with mismatch and Loss on extraction give the common-mode gain of the earlier cells and what extraction cost each cell.
 
