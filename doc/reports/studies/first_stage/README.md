@@ -359,3 +359,106 @@ E's follower rings after the rising edge of the tran bench. The bench's log at t
 - The skewed points were not run at VDD/2 +- 50 mV or at 9 uA and 11 uA with mismatch, as the rows do not ask for them. The 11 points at 9 uA and 11 uA were run without mismatch (E2) and the crossing point at ff, 1.08 V, 125 C for the ac and op benches only (E3).
 - `candidate_e_range.spice` was run with mismatch at ss_cold, ff_hot and tt only, and not at 9 uA or 11 uA.
 - `ddasizer check` was not run on E.
+
+## Third iteration
+
+The third iteration set out to draw candidate G from E so as to answer the review of E (design review, section Review of candidate E, G1 to G7). G was not reached. Three routes for the mirror's bias and one for the source-node zero were drawn and run, and each fails a binding row or the headroom rule at some point. What they show about E, and what a G must change beyond E's topology, is set out below. The review's scripts and netlists are kept in `review_e/`, with the command of each of its figures in its README.
+
+### Runs
+
+Every run was made from `/work/main` on the tree of commit 8f1afd3 with the files of this folder, on four cores. `PY`, `S`, `R` and `ALL` are as in the second iteration, `X` stands for the passive crossings `ss_cold_bcs:ss:1.08:-40:bcs:bcs,ss_hot_bcs:ss:1.08:125:bcs:bcs,ss_high_cold_bcs:ss:1.32:-40:bcs:bcs,sf_low_cold_bcs:sf:1.08:-40:bcs:bcs,ff_low_hot_bcs:ff:1.08:125:bcs:bcs,ff_low_hot_wcs:ff:1.08:125:wcs:wcs`, and `G` for `g_cascode=S/candidate_g_cascode.spice,g_stack=S/candidate_g_stack.spice,g_follower=S/candidate_g_follower.spice`. The printed tables are kept in `third/`. `review/mc.py` now takes a range of seeds (`201-400`), a corner written out as `name:process:vdd:temp:res:cap`, and `seeds` as its last word, and runs four ngspice processes at a time.
+
+| run | command | output |
+|---|---|---|
+| T1 | `PY R/review.py --candidates a,e=S/candidate_e.spice,G --corners ALL --benches op,ac,offset,inverter,shifter --runs build/study/first_stage3/all --workers 4` | `third/all.txt` |
+| T2 | `PY R/review.py --candidates a,e=S/candidate_e.spice,g_follower=S/candidate_g_follower.spice --corners X --benches op,ac,offset,inverter --runs build/study/first_stage3/crossings --workers 4` | `third/crossings.txt` |
+| T3 | `PY R/review.py --candidates a,e=S/candidate_e.spice,g_follower=S/candidate_g_follower.spice --corners ALL --benches op,ac --ibias IBIAS --runs build/study/first_stage3/ibiasIBIAS --workers 4`, IBIAS 9e-06 and 1.1e-05 | `third/ibias*.txt` |
+| T4 | `PY S/g_worst.py third/FILE 1`, the least headroom of each candidate at each point from T1 to T3 | |
+| T5 | `PY S/review_e/loop_gain.py build/study/first_stage3/all CANDIDATE tt,ss_hot,ss_cold,ff_hot,ff_cold`, CANDIDATE a, e, g_follower and g_cascode | `third/loop_gain.txt` |
+| T6 | `PY R/review.py --candidates g_cap=S/candidate_g_cap.spice,g_cap_cs30f=S/candidate_g_cap_cs30f.spice,g_cap_cs100f=S/candidate_g_cap_cs100f.spice,g_cap_cs300f=S/candidate_g_cap_cs300f.spice,e=S/candidate_e.spice,e_cs100f=S/review_e/e_cs100f.spice --corners tt,ss_hot,ff_hot,ff_cold --benches ac --runs build/study/first_stage3/cap --workers 4` | `third/cap.txt` |
+| T7 | `PY S/review_e/settle.py S/candidate_g_follower.spice tt,ss_cold 0.01,0.4` | `third/settle_follower.txt` |
+| T8 | `PY R/mc.py offset ss_cold,tt 100 - S/candidate_g_follower.spice` and the same at ss_cold with `rppd=mismatch` | `third/mc_follower.txt` |
+| T9 | `PY R/mc.py offset ss_cold SEEDS PARAMS N`, SEEDS 200, 201-400 and 400, PARAMS `-` or `rppd=mismatch`, N `S/candidate_e.spice`, `S/review_e/e_rcmm0.spice`, `S/review_e/e_rpnmm0.spice` or `S/review_e/e_rmm0.spice` | `third/mc_rppd_ss_cold.txt` |
+| T9a | `PY R/mc.py offset ss_cold 10 PARAMS N seeds`, for E with and without `rppd=mismatch` and for `S/review_e/e_rpnmm0.spice` with it, the offset of each sample | printed only |
+| T10 | `PY R/review.py --candidates e=S/candidate_e.spice,e_rn2pct=N1,e_rp2pct=N2 --corners ss_cold,tt --benches offset,op`, with N1 and N2 E with rn or rp 2 % longer (scratch netlists, not kept) | below |
+| T11 | `PY S/g_mirror_bound.py tt,ss_cold,ss_hot,ff_hot 13.5 0.43,0.7` | `third/mirror_bound.txt` |
+
+T1 took 32 s. The sizes of the three routes were found with scratch sweeps of the devices named below over the 11 points and the crossings (op bench only), which are not kept.
+
+### The routes
+
+| netlist | what changes from E |
+|---|---|
+| `candidate_g_cascode.spice` | a wide-swing cascode mirror: the bottoms' gate on db, m21 and m22 on vcn, and vcn from a replica (m43, 4/10 um with its gate on db, in its linear region, under m42, a 0.5/2 um diode, fed by m41 from pb); bottoms 16/10 um, 2; rc, m38, m39 and m40 gone |
+| `candidate_g_stack.spice` | as the cascode route with each bottom two 16/10 um devices in series and m21, m22 72/0.35 um, 12 |
+| `candidate_g_follower.spice` | E's mirror with nm held a VGS below db by an NMOS follower (m41, 20/0.35 um, 4, drain on VDD) on a 3.6 uA sink (m38, 48/10 um in a stack of two) in place of rc; m39 and m40 gone |
+| `candidate_g_cap.spice` | E with 4 x 4 um of MIM across rp and across rn; `_cs30f`, `_cs100f` and `_cs300f` add that capacitance from each of s1 to s4 to ground |
+
+### Headroom (G1)
+
+The least headroom of the devices in saturation by design, over the 11 points, the 6 crossings and ibias at 9 uA and 11 uA (T1 to T4).
+
+| candidate | 11 points at 10 uA | passive crossings | 9 uA | 11 uA |
+|---|---|---|---|---|
+| A | 37 mV, m12, sf_low_hot | 39 mV, m12, ss_hot_bcs | 53 mV, m12, sf_low_hot | 21 mV, m12, sf_low_hot |
+| E | 51 mV, m19 ff_hot, m22 ss_hot | 21 mV, m24, ss_cold_bcs | 36 mV, m24, ss_cold | 13 mV, m22, ss_hot |
+| cascode route | -117 mV, m21, ff_hot | not run | not run | not run |
+| stacked route | -68 mV, m21, ff_hot | not run | not run | not run |
+| follower route | -13 mV, m23, ff_hot | -8 mV, m23, ff_low_hot_bcs | -18 mV, m23, ff_hot | -8 mV, m23, ff_hot |
+
+In the cascode routes the bottoms' VGS must hold both their own VDS and the cascode's, so VGS23 must exceed vdsat23 + vdsat21 + 100 mV. In the cascode route (16/10 um bottoms at 15.3 uA) the sum of m21's and m23's headroom is 67 mV at tt and -4 mV at ss_hot (T1), and E's rc drop existed to make up that difference (F5). Bottoms at a higher density would raise VGS23 but lose the matching that the CMRR and offset rows need.
+
+The follower's drop is independent of the rppd sheet resistance and of ibias. At ss_cold_bcs, where E keeps 21 mV on m24, it keeps 38 mV on m22, and at 9 uA 50 mV against E's 36 mV. But a VGS falls with temperature and rises with a slow process, and the window it must sit in does the opposite. The follower route loses m23 at ff_hot and m22 at ss_cold, and no follower of the scratch sweep (1 um to 200 um wide, 0.35 um or 1 um long, 1.8 uA or 3.6 uA) held both: the best kept 17 mV on m23 at ff_hot with m18 54 mV at ss_cold. E's drop across rc follows the rppd sheet resistance and ibias instead, and fits the window at 10 uA with typical passives only. A drop that holds at the passive crossings and at 9 uA and 11 uA must be flat in temperature and in MOS process as well, for example rc fed by a current of the form VGS / R with R of rppd, which was not drawn.
+
+### The loop below crossover (G4, G5)
+
+The product of loop gain and frequency of the loop through vnp, in MHz (T5), with its least over 0.1 MHz to 3 MHz against the crossing:
+
+| candidate, point | 0.1 MHz | 1 MHz | 3 MHz | 5 MHz | crossing | least / crossing |
+|---|---|---|---|---|---|---|
+| A, tt | 56.1 | 75.5 | 75.8 | 75.8 | 77.2 | 0.73 |
+| E, tt | 54.0 | 52.3 | 43.8 | 35.7 | 74.2 | 0.59 |
+| E, ss_hot | 40.8 | 38.5 | 30.0 | 25.4 | 55.1 | 0.55 |
+| follower route, tt | 54.0 | 54.1 | 54.1 | 54.1 | 69.8 | 0.77 |
+| follower route, ss_hot | 40.6 | 41.5 | 41.9 | 42.2 | 55.0 | 0.74 |
+
+The doublet of E between 1 MHz and 5 MHz comes from driving nm through rc: with nm on a follower the loop is flat from 0.1 MHz to 5 MHz at tt. The rise from 54 MHz to the 70 MHz crossing that is left is the zero of R and the source nodes' capacitance (G3), so that |L| f at 3 MHz is 0.77 of the crossing even without the doublet. A's figure at 0.1 MHz is lower because its dominant pole lies near 0.1 MHz (58 dB of gain).
+
+The follower route is not stable. After the first edge of T7 it oscillates at about 24 MHz to 30 MHz between 0.36 V and 0.80 V at tt (a count of the mean crossings of the 10 mV run's output, not kept), and the ss_cold runs do not settle either, although the ac bench gives 68.7 deg at tt. The ac bench breaks the main loop only, and the local loop of m21, the follower and the bottoms is not in it. Its ac figures at ff_low_hot_bcs (-11.9 deg, m23 below saturation) and its systematic offset (3.47 mV at ff_hot) would rule it out alone.
+
+The mirror pole itself cannot be put above the crossover with the matching that E's rows lean on (T11). For two bottoms at 13.5 uA, searched over every length up to 10 um and every VGS of the tables, the highest pole of the gate node (gm over both gates' cgg) that keeps a pair sigma(dI/I) of 0.43 % (E's at ss_cold) is 10.4 MHz at ss_cold, 16.5 MHz at tt and 19.6 MHz at ff_hot, each at a VGS of 0.54 V to 0.77 V and a vdsat of 0.24 V to 0.52 V that the headroom window does not hold. At 0.70 % the pole reaches 40 MHz to 55 MHz, still below the 55 MHz to 95 MHz crossing, and the mirror's share of the offset rises by about 60 %. From the same relations the pole rises as the mirror current falls at a fixed share of the offset, but the fold current and the fold pole fall with it (not run). So G4 can be met by removing the doublet (a low-impedance drive of nm) but not by a mirror pole above the crossover, and the flatness within 10 % also needs the s-node zero well above the crossover (below).
+
+### The source-node zero (G3)
+
+A drawn capacitor across rp and rn moves the zero down rather than fixing it (T6). With 4 x 4 um of MIM across each, the phase margin at ff_hot is 69.1 deg with no wiring, 68.9 deg with 30 fF on each s node, 57.1 deg with 100 fF and 19.8 deg with 300 fF; at ff_cold 76.4, 74.8, 51.4 and 9.0 deg. E itself gives 65.4 deg at ff_hot and 63.3 deg with 100 fF. Larger capacitors (6 x 6 um to 13 x 13 um, scratch runs) lower the margin further, to 9.2 deg at ff_cold with 13 x 13 um and no wiring, because the pair's transconductance rises from about 2 / R towards gm above the zero and GBW rises with it (104.7 MHz to 262.0 MHz at ff_cold). The zero sits at 1 / (2 pi R C), with R about 28 kOhm and C the capacitance across R plus half of that on each s node, so 100 fF of wiring alone puts it near 110 MHz, at the crossover. To move the phase margin by less than 3 deg for 100 fF, R must be several times smaller or the crossover several times lower, and either costs the range (about I R) or the GBW row. No netlist of this iteration meets it.
+
+### Offset and rppd mismatch (G2, G7)
+
+The rise of the offset sigma with rppd mismatch is not a resistor effect (T9, T10). E with rn or rp 2 % longer moves the follower's offset by 0.02 mV at ss_cold and by nothing at tt. With `mm_ok=0` on rp and rn and rppd mismatch drawn, the samples follow the MOS-only samples within 0.3 mV (10 seeds compared, the difference being rc's mismatch), while drawing rp and rn changes every MOS sample. Over ss_cold the sigma is:
+
+| samples | MOS only | MOS and rppd | rp, rn off | rc off |
+|---|---|---|---|---|
+| seeds 1 to 200 | 2.25 mV | 2.74 mV | 2.25 mV | 2.73 mV |
+| seeds 201 to 400 | 2.51 mV | 2.37 mV | 2.50 mV | not run |
+| seeds 1 to 400 | 2.38 mV | 2.56 mV | not run | not run |
+
+The MOS-only figure moves by 0.26 mV between the two halves, and the gap between the first two columns reverses between them (+0.49 mV, then -0.14 mV). Over 400 samples the gap is 0.18 mV, about 1.5 standard errors of the ratio of two 400-sample sigmas, so no rppd term is resolved. E's offset at ss_cold is about 2.4 mV to 2.6 mV with either draw, and a 100-sample sigma carries about 7 % (0.17 mV) of sampling error. G2's 2.4 mV cannot be shown over 100 samples, and seeds 101 to 200 alone (2.86 mV, `review_e/`) sit at the top of that spread. The follower route, which has neither rc nor m39 and m40, gives 2.33 mV at ss_cold and 2.13 mV at tt MOS-only and 2.61 mV with rppd (T8), the same as E within that spread. The m38 against m40 term of G7 (about 0.17 mV) goes with m39 and m40 in any route that takes no current from db. `e_budget.py` was not extended.
+
+### What each finding became
+
+| finding | in this iteration | run |
+|---|---|---|
+| G1, headroom at the crossings and at 9 uA and 11 uA | open. E keeps 21 mV at ss_cold_bcs and 13 mV at ss_hot and 11 uA. A follower's VGS holds the crossings and ibias but not temperature and process (-13 mV at ff_hot); the cascode routes fail at 10 uA | T1 to T4 |
+| G2, offset with rppd mismatch | restated: no resistor effect was found, and E's sigma at ss_cold is 2.38 mV MOS-only and 2.56 mV with rppd over 400 samples; a 2.4 mV row is not resolvable with 100 samples | T9, T10 |
+| G3, s-node capacitance | open. A drawn capacitor across R lowers the zero and the margin (57.1 deg at ff_hot with 100 fF); the zero is R times the wiring, near the crossover | T6 |
+| G4, loop below crossover | half answered. The doublet goes with nm on a low-impedance drive (loop gain times f flat to 5 MHz), but that route oscillates; the s-node zero still lifts the crossing 30 % above the figure at 3 MHz; a mirror pole above the crossover is out of reach at E's matching | T5, T7, T11 |
+| G5, settling | open. Not run on a stable G | T7 |
+| G6, the range | restated as the review does: the range at ss_cold ends where the upper tail device leaves saturation, and the tails' output conductance at low VDS sets it (a 10 um NMOS keeps 0.948 of its current at 110 mV against 0.2 V, `review_e/hand_tail.py`); E 124 mV at ss_cold. The range over 30 samples with rppd mismatch was not run for any G | `review_e/` |
+| G7, budget | m38 against m40 about 0.17 mV, gone in any route without m39 and m40; `e_budget.py` not extended | T8 |
+
+### Not run
+
+- No G meets the headroom rule at the 11 points, so the mismatch rows (CMRR over 30 samples, offset over 100 samples at every corner, the range with rppd mismatch over 30 samples), the tran, psrr, noise, shifter at the crossings and area were not run for G.
+- The cascode and stacked routes were not run at the crossings or at 9 uA and 11 uA.
+- No VGS / R feed of rc was drawn. The settling of E was not run again beyond `review_e/`.
+- The oscillation of the follower route was found on the settling bench only; the local loop's own margin was not measured.

@@ -5,7 +5,7 @@ These scripts and netlists reproduce the figures of the review of candidate C (t
 | file | what it runs |
 |---|---|
 | `review.py` | the study's benches (`run.py` one folder up) at any corner or skewed point, at any ibias, with the follower's offset bench added |
-| `mc.py` | mismatch samples of the offset, cmrr or inverter bench, ten to an ngspice process, seeds 1 to N, on C or a netlist given last; `rppd=mismatch` among its parameters draws rppd mismatch as well |
+| `mc.py` | mismatch samples of the offset, cmrr or inverter bench, ten to an ngspice process, four at a time, seeds 1 to N or FIRST-LAST, on C or a netlist given last; `rppd=mismatch` among its parameters draws rppd mismatch as well, a corner may be written out as `name:process:vdd:temp:res:cap`, and `seeds` as the last word prints the offset of every sample |
 | `subset.py` | the offset sigma over seeds 1 to 30 and 1 to 100, read back from the logs of `mc.py` |
 | `inject.py`, `c_inject.spice` | the follower's offset with 0.1 uA injected at a fold node, the mirror output or a tail, against none |
 | `budget.py` | the offset budget of each current-source pair from the referrals of `inject.py` and the op currents |
