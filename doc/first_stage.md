@@ -2,7 +2,9 @@
 
 The signed-off DDA meets its binding rows with all four inputs at VDD/2, but the paper's inverter, level shifter, grounded resistor and integrator put its two ports at different common modes, and there its first stage fails. This note sets out the first stage proposed to replace it, candidate E of the study `doc/reports/studies/first_stage/`, in the terms of the plan's sections DDA and Sizing. The present stage (candidate A) stays as the rival that the sizer sizes from the same specification. Every figure is a schematic figure. CMRR is the least of 30 samples and the offset the sigma of 100, with the kit's MOS mismatch, and rppd mismatch where it is named. Runs E1 to E13 are those of the study's section Second iteration, on the tree of commit 1c3acec.
 
-The first proposal, candidate C, was reviewed and did not go forward. Its CMRR with mismatch missed the binding rows by up to 15 dB, its offset sigma was 8.2 mV, its phase margin at ff_hot 57.2 deg, and a cascode of its mirror left saturation at the hot points (design review, section Review of the first stage, F1 to F10). E answers each of those findings on the schematic, and its own review (section Review of candidate E, G1 to G7) found that it does not go forward either: the mirror's doublet at 3 MHz to 4 MHz halves the loop gain below the crossover and slows the settling, the phase margin leans on the parasitic capacitance of the source nodes, the headroom rule fails with bcs passives, and the offset margin row fails with rppd mismatch over 200 samples. The sections below give E as it stands, and the study's third iteration takes up the review. Nothing of it is drawn, extracted or known to the sizer.
+The first proposal, candidate C, was reviewed and did not go forward. Its CMRR with mismatch missed the binding rows by up to 15 dB, its offset sigma was 8.2 mV, its phase margin at ff_hot 57.2 deg, and a cascode of its mirror left saturation at the hot points (design review, section Review of the first stage, F1 to F10). E answers each of those findings on the schematic, and its own review (section Review of candidate E, G1 to G7) found that it does not go forward either: the mirror's doublet at 3 MHz to 4 MHz halves the loop gain below the crossover and slows the settling, the phase margin leans on the parasitic capacitance of the source nodes, the headroom rule fails with bcs passives, and the offset margin row fails with rppd mismatch over 200 samples. The sections below give E as it stands. Nothing of it is drawn, extracted or known to the sizer.
+
+The study's third iteration (its section Third iteration, runs T1 to T11) took up that review and did not reach a candidate that holds the headroom rule. Driving the mirror bottoms' gate from a follower removes the doublet (|L| f flat at 54 MHz from 0.1 MHz to 5 MHz at tt), but a VGS moves against the headroom window over temperature and process, and m23 falls 13 mV below its vdsat at ff_hot. Wide-swing cascode mirrors leave m21 in triode at ff_hot. A drawn capacitor across rp and rn does not take the phase margin off the wiring, because with R near 28 kOhm 100 fF on the source nodes alone puts the zero near the crossover. A mirror pole above the crossover is out of reach at the matching that the CMRR and offset rows need (10 MHz to 20 MHz at a pair sigma of 0.43 %). The stage therefore needs a drop from db to nm that is flat in temperature, MOS process, resistor corner and ibias (for example rc fed by a current VGS / R with R of rppd), and a smaller R, or a lower crossover, before the loop is one-pole and stands off the wiring, and each of those trades against the range or GBW rows.
 
 ## What the uses ask
 
