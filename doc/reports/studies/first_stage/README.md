@@ -462,3 +462,135 @@ The MOS-only figure moves by 0.26 mV between the two halves, and the gap between
 - The cascode and stacked routes were not run at the crossings or at 9 uA and 11 uA.
 - No VGS / R feed of rc was drawn. The settling of E was not run again beyond `review_e/`.
 - The oscillation of the follower route was found on the settling bench only; the local loop's own margin was not measured.
+
+## Fourth iteration
+
+The fourth iteration drew candidate H from E to answer the three needs that the third iteration left (a flat drop from db to nm, a loop that is one-pole below the crossover, and a phase margin that stands off the wiring on s1 to s4). H is E with the mirror bottoms doubled (m23, m24 64/10 um, 8) and nm held 0.27 V below db by an ideal buffer (a unity-gain VCVS and a 0.27 V source), in place of rc, m38, m39 and m40. The buffer is behavioural. No circuit of this iteration gives a drop that is flat to 10 mV, which is what the headroom window asks (below), so H states the requirement on the drop and shows what the rest of the stage does once it is met. With the buffer the loop is one-pole and the headroom rule holds at every point but one, but GBW at ss_hot falls to 42.8 MHz, because E's GBW row was held by the source-node zero and the doublet's recovery above 5 MHz.
+
+### Runs
+
+Every run was made from `/work/main` on the tree of commit e0b0fa0 with the files of this folder, on four cores. `PY`, `S`, `R` and `ALL` are as in the second iteration and `X` as in the third, `H` stands for `S/candidate_h.spice`. The printed tables are kept in `fourth/`.
+
+| run | command | output |
+|---|---|---|
+| U1 | the op bench of `S/candidate_h_window.spice` (E's sizes with nm an ideal source `vdrop` below db) at drops of 0.10 V to 0.36 V in 20 mV steps, at ALL and X with 10 uA and at ALL with 9 uA and 11 uA | `fourth/window/e_sizes.txt` |
+| U2 | the op and ac benches at drops of 0.16 V to 0.32 V, at ALL with 9 uA, 10 uA and 11 uA, with the bottoms 64/10 um (`S/candidate_h_window_b23.spice`), and three scratch variants (m21, m22 72/0.35 um; m19, m20 88/0.35 um; M9 48/0.35 um; and all four changes together) | `fourth/window/bottoms_64.txt`, `c22.txt`, `c19.txt`, `m9.txt`, `all.txt` |
+| U3 | `PY S/h_window.py FOLDER`, the window of each point from U1 and U2 | as U1, U2 |
+| U4 | `PY R/review.py --candidates a,e=S/candidate_e.spice,h=H --corners ALL --benches op,ac,offset,inverter,shifter,psrr --runs build/study/first_stage4/all --workers 4` | `fourth/all.txt` |
+| U5 | the same with `--corners X --benches op,ac,offset,inverter` | `fourth/crossings.txt` |
+| U6 | the same with `--corners ALL --benches op,ac --ibias IBIAS`, IBIAS 9e-06 and 1.1e-05 | `fourth/ibias*.txt` |
+| U7 | `PY S/g_worst.py fourth/FILE 1` on U4 to U6 | `fourth/headroom.txt` |
+| U8 | `PY S/review_e/loop_gain.py build/study/first_stage4/all CANDIDATE tt,ss_hot,ss_cold,ff_hot,ff_cold`, CANDIDATE a, e, h | `fourth/loop_gain.txt` |
+| U9 | `PY R/review.py --candidates h=H,h_cs30f=...,h_cs100f=...,h_r55=...,h_r55_cs100f=...,h_r40=...,h_r40_cs100f=...,e=...,e_cs30f=...,e_cs100f=... --corners tt,ss_hot,ss_cold,ff_hot,ff_cold --benches ac,inverter --runs build/study/first_stage4/cap --workers 4`, the `candidate_h_*.spice` of this folder and E's of `review_e/` | `fourth/cap.txt` |
+| U10 | `PY R/mc.py offset ss_cold 100 rppd=mismatch H` and the same with `-` | `fourth/mc_offset.txt` |
+| U11 | `PY R/mc.py cmrr ss_cold,ff_hot 30 - H` and the same with `rppd=mismatch` | `fourth/mc_cmrr.txt` |
+| U12 | `PY R/mc.py inverter ss_cold,tt 30 rppd=mismatch H` | `fourth/mc_inverter.txt` |
+| U13 | `PY R/review.py` with H and Cc of 10 x 10, 9.5 x 9.5 and 9 x 9 um (scratch netlists, not kept), with and without 100 fF on each s node, at tt, ss_hot, ff_hot, ff_cold, ss_cold, sf_low_hot and fs_low_hot, ac bench | below |
+| U14 | `PY S/review_e/settle.py H tt,ss_cold 0.01,0.4` | failed (below) |
+
+U1 and U2 were run with scratch loops over `R/review.py`, one run of it for each drop, which are not kept. The range bench was left out of U4 because its run of H at sf_low_cold did not end within 3 min and was stopped.
+
+### The drop's window (G1)
+
+With an ideal source in place of rc, the headroom rule bounds the drop from db to nm from below by m23 and m24 (VDS23 = VGS23 + drop - VGS21) and from above by m22 (da less the drop's lift of q1 and q2). The window at each point, the drops that keep every saturated device 50 mV over vdsat (U1 to U3):
+
+| point, ibias | E's sizes | bottoms 64/10 um |
+|---|---|---|
+| tt, 10 uA | 0.20 V to 0.36 V | 0.24 V to 0.32 V |
+| ss_cold, 10 uA | 0.22 V to 0.36 V | 0.24 V to 0.32 V |
+| ss_hot, 9 uA | 0.22 V to 0.26 V | 0.26 V to 0.32 V |
+| ss_hot, 10 uA | 0.22 V to 0.24 V | 0.26 V to 0.30 V |
+| ss_hot, 11 uA | none (best 41 mV at 0.21 V) | 0.26 V to 0.28 V |
+| sf_low_hot, 11 uA | 0.22 V to 0.26 V | 0.24 V to 0.32 V |
+| fs_low_hot, 11 uA | 0.20 V to 0.20 V | 0.22 V to 0.28 V |
+| ff_hot, 9 uA | none, m19 48 mV at every drop | none, m19 48 mV at every drop |
+
+The passive crossings give the windows of their typical points, because no resistor is left in the drop. With E's sizes there is no drop at all for ss_hot at 11 uA, so E's failure there (13 mV, E2) is not only rc's. Doubling the bottoms lowers their vdsat and opens ss_hot to 20 mV at 11 uA, and then every point is held by one drop of 0.26 V to 0.28 V. Wider cascodes (m21, m22) move the whole window down without widening it, and a wider M9 or wider PMOS cascodes take m19 at ff_hot below the rule (4 mV and 26 mV), because da rises towards the top of the fold. m19 at ff_hot with 9 uA (48 mV) is set by da against fa and does not depend on the drop.
+
+A drop of the form VGS times rc / R, with R of rppd, is flat in resistor corner and ibias, but not in temperature and process. An NMOS VGS at a fixed current moves by about 0.1 V to 0.2 V between ss_cold and ff_hot, and scaled to 0.27 V that is tens of mV, against a window 20 mV wide at ss_hot and 11 uA. It was not drawn. The drop that H needs is a flat reference (of bandgap kind) scaled by a ratio of rppd, or a wider window.
+
+### The loop below crossover (G4, G5)
+
+|L| f of the loop through vnp, in MHz (U8), and its least over 0.1 MHz to 3 MHz against the crossing:
+
+| candidate, point | 0.1 MHz | 1 MHz | 3 MHz | 5 MHz | crossing | least / crossing |
+|---|---|---|---|---|---|---|
+| A, tt | 56.1 | 75.5 | 75.8 | 75.8 | 77.2 | 0.73 |
+| E, tt | 54.0 | 52.3 | 43.8 | 35.7 | 74.2 | 0.59 |
+| E, ss_hot | 40.8 | 38.5 | 30.0 | 25.4 | 55.1 | 0.55 |
+| H, tt | 54.1 | 54.2 | 54.3 | 54.4 | 57.1 | 0.95 |
+| H, ss_hot | 40.9 | 41.0 | 41.1 | 41.2 | 42.8 | 0.96 |
+| H, ss_cold | 48.2 | 48.3 | 48.4 | 48.5 | 51.3 | 0.94 |
+| H, ff_hot | 59.2 | 59.3 | 59.3 | 59.5 | 62.2 | 0.95 |
+| H, ff_cold | 70.4 | 70.5 | 70.5 | 70.6 | 75.0 | 0.94 |
+
+H is one-pole within 6 % from 0.1 MHz to the crossing at every point run, and its crossing equals the low-frequency GB. E's crossing lay 37 % to 35 % above its figure at 0.1 MHz. An ideal source from db to nm without the buffer (the `vdrop` netlists of U1, ac bench) gives 24.7 MHz to 26.4 MHz at tt, because the bottoms' gates then load db and the diode node's pole falls to a few MHz. The drive of nm must therefore load db with little more than a gate of a small device, as a follower does.
+
+The settling of H was not measured. U14 stopped at 122 ns into the 10 mV run at tt with a time step too small at node ibiasb of the bench, which the ideal buffer's source without any capacitance on nm may cause (not looked into).
+
+### The source-node zero and GBW (G3)
+
+GBW and phase margin of H with wiring on each s node, with shorter R, and of E (U9):
+
+| netlist | GBW ss_hot | GBW ff_cold | PM ff_hot | PM ff_cold | range ss_cold |
+|---|---|---|---|---|---|
+| E | 55.1 MHz | 94.4 MHz | 65.4 deg | 72.4 deg | 124 mV |
+| E, 30 fF | 58.2 MHz | 103.5 MHz | 67.5 deg | 75.0 deg | 124 mV |
+| E, 100 fF | 73.3 MHz | 150.0 MHz | 63.3 deg | 64.3 deg | 124 mV |
+| H | 42.8 MHz | 75.0 MHz | 64.8 deg | 71.1 deg | 124 mV |
+| H, 30 fF | 43.8 MHz | 78.3 MHz | 67.1 deg | 74.4 deg | 124 mV |
+| H, 100 fF | 47.4 MHz | 92.5 MHz | 70.1 deg | 78.6 deg | 124 mV |
+| H, R 55 um | 53.1 MHz | 95.0 MHz | 55.5 deg | 61.1 deg | 206 mV |
+| H, R 55 um, 100 fF | 57.7 MHz | 111.9 MHz | 58.2 deg | 65.6 deg | 206 mV |
+| H, R 40 um | 64.2 MHz | 116.8 MHz | 46.3 deg | 50.7 deg | 144 mV |
+| H, R 40 um, 100 fF | 68.4 MHz | 132.2 MHz | 47.0 deg | 52.8 deg | 144 mV |
+
+In H, 100 fF moves GBW at ss_hot by 11 % and the phase margin at ff_hot by +5.3 deg, against 33 % and -2.1 deg in E, so the wiring now raises the margin instead of carrying it. The rows are held by the main poles alone. The trade is between GBW at ss_hot and the margin at ff_hot, whose GBW ratio is 1.46 in H. Cc alone (U13) gives:
+
+| Cc | GBW ss_hot | PM ff_hot | PM ff_hot, 100 fF |
+|---|---|---|---|
+| 11 x 11 um (H) | 42.8 MHz | 64.8 deg | 70.1 deg |
+| 10 x 10 um | 51.7 MHz | 55.8 deg | not run |
+| 9.5 x 9.5 um | 57.1 MHz | 50.3 deg | 51.6 deg |
+| 9 x 9 um | 63.0 MHz | 44.3 deg | 44.1 deg |
+
+No Cc holds both gbw_mhz_margin (55 MHz at ss_hot) and pm_deg_margin (60 deg at ff_hot). Shorter R raises GBW at ss_hot and the range at ss_cold (206 mV at 55 um, the first figure above 200 mV in the study), but the margin at ff_hot falls with the same ratio.
+
+### Rows
+
+Worst over the 11 points at 10 uA (U4), the passive crossings (U5) and ibias at 9 uA and 11 uA (U6), with where. Margin rows as in the own rows of the sign-off specification. A's offset and CMRR were not run again in this iteration.
+
+| row (limit with margin) | A | E | H |
+|---|---|---|---|
+| gain_db (53 dB) | 55.0, fs_low_hot 11 uA | 75.9, ss_hot 11 uA | 75.0, ss_hot 11 uA |
+| gbw_mhz (55 MHz) | 51.7 ss_hot; 47.8 ss_hot 9 uA | 55.1 ss_hot; 54.6 ss_hot 9 uA | 42.8 ss_hot; 41.8 ss_hot 9 uA |
+| pm_deg (60 deg) | 67.0, ff_cold 9 uA | 65.4 ff_hot; 63.8 ff_hot 9 uA | 64.8 ff_hot; 63.7 ff_hot 9 uA |
+| idd_ua (270 uA; 300 uA own row at 11 uA) | 282.8 ff_hot; 310.7 ff_hot 11 uA | 260.6 ff_hot; 285.8 ff_hot 11 uA | 260.6 ff_hot; 285.8 ff_hot 11 uA (buffer not counted) |
+| vos_sigma_mv (2.7 mV), ss_cold, 100 samples | not run | 2.61 MOS and rppd, 2.30 MOS only (design note) | 2.59 MOS and rppd, 2.30 MOS only (U10) |
+| cmrr p, n, c, d (58 dB), 30 samples | not run | c 65.1 ff_hot MOS only; c 62.9 ss_cold with rppd (design note, review) | MOS only c 65.4 ss_cold, 66.1 ff_hot; with rppd c 63.1 ss_cold, n 66.8 ss_cold (U11) |
+| vos_sys_mv (2 mV) | 2.71, fs_low_hot | 1.69, ff_hot | 1.79, ff_hot |
+| headroom rule (50 mV) | 21, m12 sf_low_hot 11 uA | 13, m22 ss_hot 11 uA; 21, m24 ss_cold_bcs | 48, m19 ff_hot 9 uA; 51 at 10 uA; 55 at the crossings |
+| dyn_range_mv (200 mV) | 26, ss_cold | 124, ss_cold | 124 ss_cold; 110 ss_cold over 30 samples with rppd (U12) |
+| inv_gain_err_pct (1 %) | 0.108, fs_low_hot | 0.015 | 0.016 ss_hot; 0.572 over 30 samples with rppd at ss_cold (U12) |
+| shift_err_mv (3 mV) | 5.71, ss_cold | 1.74, ss_cold | 1.83, ff_hot |
+| psrr_db (50 dB) | 48.9, fs_low_hot | 43.0, ss_hot | 42.6, ss_hot |
+
+H keeps E's current budget (the design note's section Current budget, 239.9 uA at tt and 260.6 uA at ff_hot). The 1.8 uA of m38 and of m40 now flow in the mirror instead, and the ideal buffer draws nothing. A follower that keeps the mirror pole near 10 MHz on 10 pF of gates needs about 0.6 mS, some 20 uA in weak inversion, which would bring ff_hot to about 281 uA against the 270 uA margin row (estimate, not run).
+
+### What each need became
+
+| need | in this iteration | runs |
+|---|---|---|
+| 1, a flat drop (G1) | stated as a requirement. With the bottoms at 64/10 um one drop of 0.26 V to 0.28 V holds the rule at the 11 points, the 6 crossings, 9 uA and 11 uA, except m19 at ff_hot and 9 uA (48 mV), which no drop moves. No circuit was drawn; a VGS / R feed of rc moves by more than the 20 mV window | U1 to U7 |
+| 2, one-pole loop (G4, G5) | met with an ideal buffer (loop gain times f within 6 % of the crossing at five points); the drive must not load db; settling not measured | U8, U14 |
+| 3, phase margin off the wiring (G3) | met in H (100 fF raises the margin by 5.3 deg at ff_hot), but gbw_mhz gives way: 42.8 MHz at ss_hot against 55 MHz (50 MHz binding), 12.2 MHz short of the margin row. Cc of 9.5 x 9.5 um reaches 57.1 MHz with 50.3 deg at ff_hot | U9, U13 |
+
+The three needs conflict through GBW. Once the loop is one-pole and the zero stands off, GBW is Gm / Cc with Gm near 2 / R, and its spread from ss_hot to ff_hot (1.46) is wider than the ratio that the 55 MHz and 60 deg margin rows leave. The row that gives way is gbw_mhz at ss_hot, by 12.2 MHz against the margin row and 7.2 MHz against the binding row, or pm_deg at ff_hot, by 9.7 deg at the Cc that holds GBW.
+
+### Not run
+
+- No circuit for the drop or for the buffer of nm; the current and the local loop of a real buffer were not simulated.
+- The settling of H (U14 failed), the range bench of H, and the integrator.
+- A's offset and CMRR, H's offset at corners other than ss_cold, CMRR at the other nine points and with ibias at 9 uA and 11 uA, the CMRR at VDD/2 + 50 mV.
+- Noise, area and tran of H; PSRR was run (42.6 dB at ss_hot) but not worked on.
+- A Gm that tracks Cc over temperature and process, which would narrow the GBW spread; not looked at.
