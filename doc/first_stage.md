@@ -6,6 +6,8 @@ The first proposal, candidate C, was reviewed and did not go forward. Its CMRR w
 
 The study's third iteration (its section Third iteration, runs T1 to T11) took up that review and did not reach a candidate that holds the headroom rule. Driving the mirror bottoms' gate from a follower removes the doublet (|L| f flat at 54 MHz from 0.1 MHz to 5 MHz at tt), but a VGS moves against the headroom window over temperature and process, and m23 falls 13 mV below its vdsat at ff_hot. Wide-swing cascode mirrors leave m21 in triode at ff_hot. A drawn capacitor across rp and rn does not take the phase margin off the wiring, because with R near 28 kOhm 100 fF on the source nodes alone puts the zero near the crossover. A mirror pole above the crossover is out of reach at the matching that the CMRR and offset rows need (10 MHz to 20 MHz at a pair sigma of 0.43 %). The stage therefore needs a drop from db to nm that is flat in temperature, MOS process, resistor corner and ibias (for example rc fed by a current VGS / R with R of rppd), and a smaller R, or a lower crossover, before the loop is one-pole and stands off the wiring, and each of those trades against the range or GBW rows.
 
+The fourth iteration (runs U1 to U14) held nm a fixed drop below db with a behavioural buffer, to learn what the rest of the stage does once such a drop exists, and doubled the mirror bottoms (64/10 um). A drop of 0.26 V to 0.28 V then holds the headroom rule at every point, passive crossing and bias but one (m19 48 mV at ff_hot and 9 uA), the loop gain times frequency stays within 6 % of the crossing, and 100 fF on each source node raises the phase margin instead of lowering it. Without the source-node zero, however, GBW at ss_hot is 42.8 MHz, and no Cc holds both margin rows: 11 um a side gives 42.8 MHz at ss_hot with 64.8 deg at ff_hot, 9.5 um gives 57.1 MHz with 50.3 deg, because GBW spreads 1.46 times from ss_hot to ff_hot. The stage as drawn therefore gives way on gbw_mhz (12.2 MHz short of the margin row at ss_hot) or on pm_deg at ff_hot. Closing it needs a transconductance that follows Cc over temperature and process, or a narrower spread of GBW, and a transistor circuit for the drop that is flat to about 10 mV, neither of which the study has drawn.
+
 ## What the uses ask
 
 In the inverter (vpp and vnn at VDD/2, the input VDD/2 + x on vpn, the output on vnp) each pair carries the differential -x, the P pair at a common mode of VDD/2 + x/2 and the N pair at VDD/2 - x/2. The loop forces f_p(dVp) = f_n(dVn) (eq. 2-2), so the inverter is exact while the two ports have the same transfer. Its error has two sources.
